@@ -1,0 +1,65 @@
+powtri start-up: en rising, a supply ramp under en, en low for 2 us, late I_Bias
+.param vdd=1.8
+.param vstart=1 tramp=1n ten=1u toff=1 ton=2
+vsup vdd 0 pwl(0 {vstart*vdd} {tramp} {vdd})
+* en follows the supply, with 1 ns edges at ten, toff and ton
+ben enin 0 v = v(vdd)*max(0, min(1, (time-{ten})/1n))*(1 - max(0, min(1, (time-{toff})/1n)) + max(0, min(1, (time-{ton})/1n)))
+.include benches/fixture.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let case = 0
+foreach kind en0p5 en2 en4 en4c1 ramp pulse late
+  let case = case + 1
+  alterparam vstart = 1
+  alterparam tramp = 1n
+  alterparam ten = 1u
+  alterparam toff = 1
+  alterparam ton = 2
+  alterparam ictrl = 2u
+  alterparam tbias = 0
+  if $kind eq en0p5
+    alterparam ibias = 0.5u
+    let stop = 401u
+  end
+  if $kind eq en2
+    alterparam ibias = 2u
+    let stop = 101u
+  end
+  if $kind eq en4
+    alterparam ibias = 4u
+    let stop = 51u
+  end
+  if $kind eq en4c1
+    alterparam ibias = 4u
+    alterparam ictrl = 1u
+    let stop = 51u
+  end
+  if $kind eq ramp
+    alterparam ibias = 2u
+    alterparam vstart = 0
+    alterparam tramp = 100u
+    alterparam ten = 0
+    let stop = 200u
+  end
+  if $kind eq pulse
+    alterparam ibias = 2u
+    alterparam toff = 60u
+    alterparam ton = 62u
+    let stop = 162u
+  end
+  if $kind eq late
+    alterparam ibias = 2u
+    alterparam tbias = 6u
+    let stop = 106u
+  end
+  reset
+  let step = stop/5000
+  save v(sq) v(en) v(vdd) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
+  tran $&step $&stop 0 $&step
+  wrdata startup_{$&case}_{$kind}.dat v(sq) v(en) v(vdd) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
+end
+.endc
+.end

@@ -1,0 +1,30 @@
+powtri supply: frequency at 1.62 V and 1.98 V, I_Bias 0.5, 2 and 4 uA
+.param vsupply=1.62
+vsup vdd 0 {vsupply}
+ven enin 0 pwl(0 0 1u 0 1.001u {vsupply})
+.include benches/fixture.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let point = 0
+foreach ib 0.5u 2u 4u
+  let point = point + 1
+  foreach level low high
+    if $level eq low
+      alterparam vsupply = 1.62
+    else
+      alterparam vsupply = 1.98
+    end
+    alterparam ibias = $ib
+    reset
+    let stop = 12/(5e10*$ib)
+    let step = stop/4000
+    save v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
+    tran $&step $&stop 0 $&step
+    wrdata supply_b{$&point}_{$level}.dat v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
+  end
+end
+.endc
+.end

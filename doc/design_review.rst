@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and saw only the
+requirements and the plan. Each row below is a fault that a reviewer showed with a concrete
+case, the fix that went into the plan or the circuit, and the test or run that covers it.
+A row whose covering bench does not meet its limit yet is also listed in ``signoff/pending``.
+
+First review
+------------
+
+These ten faults were found by hand calculation on the kit's model parameters, with no
+circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - One transconductor over 64:1 in current is in moderate inversion at 25 kHz and loses
+       about 10% of g_m to mobility degradation at 200 kHz, so the open-loop tuning curve is
+       8% to 27% off its best-fit line.
+     - blocks linearity
+     - The squarer is only the feed-forward law. A half-size replica pair, 25 mV apart about
+       the operating point, is held at g_m·ΔV_ref = I_Bias/3 by an integrating trim loop
+       (``powtri_squarer``).
+     - ``linearity`` row at every corner, ``gmloop`` (trim_stability), block bench
+       ``squarer_transfer``
+   * - 2
+     - Schmitt delay under the real ramp (0.1 to 0.8 nA/ns): with 1 to 8 fC on the decision
+       node, t_s is 50 to 400 ns, which bends linearity by 1.4% to 5.1% with γ = 4.
+     - blocks linearity
+     - Low-impedance biased input with a preamplifier, budget t_s ≤ 30 ns at 200 kHz.
+     - block bench ``schmitt_delay`` at tt, ss and ff; ``linearity`` at I_Control 1 uA
+   * - 3
+     - A gain stage sized only for the centre budget lags the Schmitt input by 0.32 us,
+       which costs 11% to 20% of frequency and 12% of linearity.
+     - blocks linearity
+     - Gain taken in a small first mirror, then split into two matched outputs.
+     - block bench ``integrator_split`` (delay and match); ``linearity`` row
+   * - 4
+     - Reversing a switched 30 nA mirror loses 22 to 41 fC an edge, which moves frequency by
+       6.5% to 22% and duty by up to 1.7%.
+     - blocks linearity and duty
+     - Always-on charge source and sink steered at their drains against a dummy node held
+       at the capacitor's centre voltage by a replica diode.
+     - block bench ``integrator_charge`` (match and charge lost an edge); ``duty`` row
+   * - 5
+     - A strong-inversion squarer must remove a pedestal 100 times its square term at
+       25 kHz, so 1 mV of mismatch moves that point by tens of percent.
+     - blocks linearity in silicon
+     - Weak-inversion translinear squarer on nfet_01v8_lvt with no pedestal; the trim loop
+       removes its remaining error.
+     - ``supply`` row at I_Bias 0.5 uA; the 30-sample linearity run is not run yet and is
+       listed as pending
+   * - 6
+     - Only the 25 nA charge current moves the capacitor after enable, so reaching the
+       window takes 40 to 57 periods.
+     - blocks start-up
+     - A catch tapered with the excess of itri_s drives the capacitor toward its window and
+       releases itself.
+     - ``startup`` row (en at 0.5, 2 and 4 uA, a supply ramp under en, en low for 2 us, late
+       I_Bias), ``biasstart`` row, block bench ``integrator_catch``
+   * - 7
+     - At I_Control 4 uA the swing term costs 6% of linearity at 25 kHz.
+     - blocks linearity over the range
+     - I_Control runs from 1 to 2 uA with N = 80.
+     - ``linearity`` row at I_Control 1 and 2 uA
+   * - 8
+     - At ss, 85 C and 1.62 V, I_Bias 4 uA, the capacitor nears 1.40 V against a 1.42 V
+       window top.
+     - eats headroom
+     - The transconductor is W/L = 5/10, which holds the capacitor at 1.02 V for 53 uS at tt.
+     - crossing run at ss, 85 C, 1.62 V, not run yet; listed as pending
+   * - 9
+     - The output copy's two mirror pairs, a 50 Mohm bench source and unequal delays put the
+       centre at 3σ = 3.0% before systematic terms.
+     - blocks centre
+     - Doubled output pairs, bench sources of 1 Gohm, centre referred to the ictrl current
+       measured at the pin.
+     - ``centre`` row (30 samples at tt); block bench ``output_copy``
+   * - 10
+     - A 50 Mohm ibias source passes 7.2 nA more at 1.98 V, which takes the supply change
+       to 2.16%.
+     - blocks supply
+     - Bench sources are 1 Gohm with 0.2 pF across them.
+     - ``supply`` row at I_Bias 0.5, 2 and 4 uA
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification, with nothing simulated.
+They were checked against the first-cut circuit as noted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - 1
+     - A current-ratio error d in the replica mirror is multiplied by 3·I_T/I_Bias, so 0.33%
+       at one sigma bends the tuning curve by about 4% of reading, and no row has mismatch.
+     - blocks linearity in silicon
+     - Not fixed in the first cut. The pair mirror is cascoded and 64 um² a device, which
+       lowers d, but no chopping of the replica legs is built.
+     - listed as pending (``linearity-mismatch``)
+   * - 2
+     - Slow parts with slow passives reach only about 165 kHz at 4 uA, and no bench sets
+       I_Bias for 200 kHz.
+     - hides a miss of the frequency range
+     - Not fixed. The benches run the plan's I_Bias range.
+     - listed as pending (``range-200k``)
+   * - 3
+     - Gain-stage outputs sized for the centre budget are too slow for the linearity budget.
+     - conflict between two budgets
+     - The split outputs are long devices and the first mirror is small; see the block bench
+       for the delay.
+     - block bench ``integrator_split``; ``centre`` and ``linearity`` rows
+   * - 4
+     - A fixed 10 uA catch overshoots a 3 mV release window at I_Bias 4 uA and I_Control 1 uA
+       and alternates for ever.
+     - blocks start-up
+     - The catch current is tapered with the excess of itri_s.
+     - ``startup`` row, case I_Bias 4 uA at I_Control 1 uA
+   * - 5
+     - Duty and centre can pass on the schematic although they require the extracted core.
+     - hides an unmet row
+     - The drawn core and its configuration of kind analog are not built; both rows stay on
+       the pending list until they are.
+     - listed as pending
+   * - 6
+     - A one-sided limit passes a falling frequency or a low-reading model.
+     - hides an unmet row
+     - supply_pct is the magnitude of the change; err_pct will be a magnitude too.
+     - pytest ``test_supply_change_is_a_magnitude_when_frequency_falls``

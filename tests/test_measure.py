@@ -1,0 +1,124 @@
+import os
+
+import numpy as np
+import pytest
+
+from powtri import measure, post
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def figures(capsys, function, folder):
+    function(os.path.join(CASES, folder))
+    values = {}
+    for line in capsys.readouterr().out.splitlines():
+        if line.startswith("#"):
+            continue
+        name, value = line.split(" = ")
+        values.setdefault(name, []).append(float(value))
+    return values
+
+
+# synthetic triangle with known period and asymmetry
+
+def test_tune_reads_known_triangle(capsys):
+    values = figures(capsys, post.post_tune, "tune_asymmetric")
+    assert values["freq_khz"] == [pytest.approx(100.0, rel=1e-4)]
+    assert values["duty_pct"] == [pytest.approx(60.0, abs=0.01)]
+    assert values["pp_pct"] == [pytest.approx(10.0, abs=0.01)]
+    assert values["centre_pct"] == [pytest.approx(100 * 0.05 / 2.2, abs=0.01)]
+
+
+def test_power_is_mean_supply_current_times_vdd(capsys):
+    values = figures(capsys, post.post_power, "tune_asymmetric")
+    assert values["power_uw"] == [pytest.approx(72.0, rel=1e-3)]
+
+
+def test_duty_and_centre_change_sign_with_the_waveform():
+    t = np.arange(1001) * 1e-7
+    sq = np.where(np.mod(np.arange(1001), 100) < 40, 1.8, 0.0)
+    assert measure.duty(t, sq) == pytest.approx(40.0, abs=0.01)
+    assert measure.centre_offset(2.9e-6, 0.9e-6, 2e-6) == pytest.approx(-5.0)
+    assert measure.amplitude_error(2.9e-6, 1.1e-6, 2e-6) == pytest.approx(-10.0)
+
+
+def test_linearity_finds_the_bent_point():
+    bias = np.array([0.5, 1, 2, 3, 4]) * 1e-6
+    freq = 50e9 * bias
+    freq[0] *= 1.04
+    # the least-squares line takes part of the 4% bend, leaving 1.876% at 25 kHz
+    assert measure.linearity(bias, freq) == pytest.approx(1.876, abs=0.01)
+    assert measure.linearity(bias[::-1], freq[::-1]) == pytest.approx(1.876, abs=0.01)
+    assert measure.linearity(bias, 50e9 * bias) == pytest.approx(0.0, abs=1e-9)
+
+
+# worst-case picks, unequal values in both orders
+
+def test_drift_prints_both_signed_values_in_either_order(capsys):
+    cold_low = figures(capsys, post.post_drift, "drift_cold_low")["drift_pct"]
+    hot_low = figures(capsys, post.post_drift, "drift_hot_low")["drift_pct"]
+    assert cold_low == [pytest.approx(-5.0, abs=0.2), pytest.approx(3.0, abs=0.2)]
+    assert hot_low == [pytest.approx(3.0, abs=0.2), pytest.approx(-5.0, abs=0.2)]
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert measure.worst([-3.0, 2.0]) == -3.0
+    assert measure.worst([2.0, -3.0]) == -3.0
+    assert measure.worst([3.0, -2.0]) == 3.0
+
+
+def test_supply_change_is_a_magnitude_when_frequency_falls(capsys):
+    values = figures(capsys, post.post_supply, "supply_falling")
+    assert values["supply_pct"] == [pytest.approx(6.0, abs=0.2)]
+
+
+def test_largest_deviation_in_both_orders():
+    assert measure.largest_deviation([94.0, 101.0], 100.0) == pytest.approx(6.0)
+    assert measure.largest_deviation([101.0, 94.0], 100.0) == pytest.approx(6.0)
+
+
+def test_startup_counts_periods_to_steady(capsys):
+    values = figures(capsys, post.post_startup, "startup_slow")
+    assert values["startup_periods"] == [pytest.approx(2.39, abs=0.02)]
+
+
+# truncated and garbled input
+
+def test_truncated_waveform_fails():
+    with pytest.raises(measure.WaveformError):
+        post.post_tune(os.path.join(CASES, "tune_truncated"))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(post.DataError):
+        post.post_tune(str(tmp_path))
+
+
+def test_garbled_file_fails(tmp_path):
+    source = os.path.join(CASES, "tune_asymmetric", "tune.dat")
+    lines = open(source).read().splitlines()
+    lines[40] = lines[40].replace("e-", "x-", 1)
+    (tmp_path / "tune.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(post.DataError):
+        post.post_tune(str(tmp_path))
+
+
+def test_ragged_row_fails(tmp_path):
+    source = os.path.join(CASES, "tune_asymmetric", "tune.dat")
+    lines = open(source).read().splitlines()
+    lines[60] = " ".join(lines[60].split()[:-1])
+    (tmp_path / "tune.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(post.DataError):
+        post.post_tune(str(tmp_path))
+
+
+def test_flat_square_wave_fails():
+    t = np.arange(100) * 1e-7
+    with pytest.raises(measure.WaveformError):
+        measure.frequency(t, np.zeros(100))
+
+
+def test_cli_exits_non_zero_on_bad_input(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["tune"]) == 1
+    assert post.main(["nosuchbench"]) == 2
