@@ -19,20 +19,12 @@ let ib = 2e-6*100e3/(4/(last - first))
 echo "# I_Bias for 100 kHz at 27 C: $&ib"
 alterparam ibias = $&ib
 
-foreach case room cold hot
+foreach celsius 27 -20 85
   reset
-  if $case eq room
-    option temp=27
-  end
-  if $case eq cold
-    option temp=-20
-  end
-  if $case eq hot
-    option temp=85
-  end
+  option temp=$celsius
   save v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
   tran 20n 150u 0 50n
-  wrdata drift_{$case}.dat v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
+  wrdata drift_{$celsius}.dat v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
 end
 .endc
 .end

@@ -10,9 +10,8 @@ ben enin 0 v = v(vdd)*max(0, min(1, (time-{ten})/1n))*(1 - max(0, min(1, (time-{
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let case = 0
-foreach kind en0p5 en2 en4 en4c1 ramp pulse late
-  let case = case + 1
+* cases: en at 0.5, 2 and 4 uA; 4 uA at I_Control 1 uA; supply ramp under en; en low for 2 us; I_Bias 5 us after en
+foreach kind 1 2 3 4 5 6 7
   alterparam vstart = 1
   alterparam tramp = 1n
   alterparam ten = 1u
@@ -20,46 +19,46 @@ foreach kind en0p5 en2 en4 en4c1 ramp pulse late
   alterparam ton = 2
   alterparam ictrl = 2u
   alterparam tbias = 0
-  if $kind eq en0p5
+  if $kind = 1
     alterparam ibias = 0.5u
     let stop = 401u
   end
-  if $kind eq en2
+  if $kind = 2
     alterparam ibias = 2u
-    let stop = 101u
+    let stop = 121u
   end
-  if $kind eq en4
+  if $kind = 3
     alterparam ibias = 4u
-    let stop = 51u
+    let stop = 61u
   end
-  if $kind eq en4c1
+  if $kind = 4
     alterparam ibias = 4u
     alterparam ictrl = 1u
-    let stop = 51u
+    let stop = 61u
   end
-  if $kind eq ramp
+  if $kind = 5
     alterparam ibias = 2u
     alterparam vstart = 0
     alterparam tramp = 100u
     alterparam ten = 0
     let stop = 200u
   end
-  if $kind eq pulse
+  if $kind = 6
     alterparam ibias = 2u
     alterparam toff = 60u
     alterparam ton = 62u
     let stop = 162u
   end
-  if $kind eq late
+  if $kind = 7
     alterparam ibias = 2u
     alterparam tbias = 6u
-    let stop = 106u
+    let stop = 126u
   end
   reset
   let step = stop/5000
   save v(sq) v(en) v(vdd) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
   tran $&step $&stop 0 $&step
-  wrdata startup_{$&case}_{$kind}.dat v(sq) v(en) v(vdd) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
+  wrdata startup_{$kind}.dat v(sq) v(en) v(vdd) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
 end
 .endc
 .end

@@ -11,19 +11,15 @@ set wr_vecnames
 let point = 0
 foreach ib 0.5u 2u 4u
   let point = point + 1
-  foreach level low high
-    if $level eq low
-      alterparam vsupply = 1.62
-    else
-      alterparam vsupply = 1.98
-    end
+  foreach volts 1.62 1.98
+    alterparam vsupply = $volts
     alterparam ibias = $ib
     reset
     let stop = 12/(5e10*$ib)
     let step = stop/4000
     save v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
     tran $&step $&stop 0 $&step
-    wrdata supply_b{$&point}_{$level}.dat v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
+    wrdata supply_b{$&point}_{$volts}.dat v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
   end
 end
 .endc

@@ -33,16 +33,19 @@ mos('upd_n', 'n', 'upd', 'upb', 'vss', 'vss', 0.42, 0.15)
 mos('upd_p', 'p', 'upd', 'upb', 'vdd', 'vdd', 0.84, 0.15)
 
 label('charge sink')
-for k in range(2):
-    string(f'sink{k}', 'n', 'sink_top', 'vctrl', 'vss', 'vss', 20, 1, 4,
-           'two strings of 20 units give I_Control/80 on 160 um2')
+# A string of n units carries 8% less than I_Control/(8n) at every corner, so three strings
+# of 27, 28 and 28 units are used instead of two of 20 to land on I_Control/80.
+CHARGE_STRINGS = (27, 28, 28)
+for k, n in enumerate(CHARGE_STRINGS):
+    string(f'sink{k}', 'n', 'sink_top', 'vctrl', 'vss', 'vss', n, 1, 4,
+           'I_Control/80 on 332 um2 for 0.5% match' if k == 0 else '')
 mos('sink_cas', 'n', 'sink', 'vctrl', 'sink_top', 'vss', 4, 0.5, 'wide so its V_GS leaves 0.2 V on the string')
 mos('sink_cap', 'n', 'cap', 'upb', 'sink', 'vss', 0.42, 0.15)
 mos('sink_dummy', 'n', 'itc', 'upd', 'sink', 'vss', 0.42, 0.15)
 
 label('charge source reference')
-for k in range(2):
-    string(f'feed{k}', 'n', 'feed_top', 'vctrl', 'vss', 'vss', 20, 1, 4)
+for k, n in enumerate(CHARGE_STRINGS):
+    string(f'feed{k}', 'n', 'feed_top', 'vctrl', 'vss', 'vss', n, 1, 4)
 mos('feed_cas', 'n', 'pgate', 'vctrl', 'feed_top', 'vss', 4, 0.5)
 string('pref', 'p', 'pref_top', 'pgate', 'vdd', 'vdd', 8, 4, 10)
 mos('pref_cas', 'pl', 'pgate', 'pgate', 'pref_top', 'vdd', 8, 0.5)
@@ -87,13 +90,14 @@ for side in ('s', 'o'):
 
 label('output bias')
 for k in range(3):
-    string(f'obias{k}', 'n', 'psrc', 'vctrl', 'vss', 'vss', 4, 1, 4)
-SW, SL = 1, 8
+    string(f'obias{k}', 'n', 'psrc', 'vctrl', 'vss', 'vss', 2, 1, 4, '3/16 of I_Control for one source unit' if k == 0 else '')
+SW, SL = 4, 20
 mos('pref_out', 'p', 'psrc', 'psrc', 'vdd', 'vdd', SW, SL)
 mos('psrc_off', 'p', 'psrc', 'en', 'vdd', 'vdd', 0.42, 1, 'long, so its leakage stays far below the line current at 85 C')
 for side in ('s', 'o'):
-    for k in range(12):
-        mos(f'p_{side}{k}', 'p', f'itri_{side}', 'psrc', 'vdd', 'vdd', SW, SL)
+    for k in range(6):
+        mos(f'p_{side}{k}', 'p', f'itri_{side}', 'psrc', 'vdd', 'vdd', SW, SL,
+            '480 um2 a side near 1.26 V of V_GS for 0.2% match' if k == 0 else '')
 
 label('catch high')
 mos('ch_copy', 'p', 'ch_drain', 'it', 'vdd', 'vdd', PW, PL)

@@ -19,21 +19,24 @@ xsink8 shift_sink vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 
 xenshift gate en shift_sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sink cascode
-* The replica holds the sink drains near vctrl, because the units lose 5% per volt of
-* drain voltage against the bias diode.
-xcasn itri_o cascode sink vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 ; replica density at 1.5 uA
-xrepsrc rep_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.25 uA from vbp
+* The replica holds the sink drains at vctrl, because the units lose about 7% per volt
+* of drain voltage against the bias diode. Its current is a vctrl unit copy, so the
+* replica and the sink cascode keep equal densities over the I_Control range.
+xcasn itri_o cascode sink vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.6 ps=14.6 ; seven replica widths for seven units
+xrepref rep_ref vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepswitch rep_gate en rep_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepdiode rep_gate rep_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepsrc rep_top rep_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrepen cascode enb rep_top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrepcas cascode cascode rep_unit vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepunit1 rep_unit rep_unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepunit2 rep_unit rep_unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepunit rep_unit rep_unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrepoff cascode enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * level shifter
 * The pfet_01v8 diode needs about 1.25 V, so its gate sits one lvt V_GS below the input
 * node to keep that node above 0.7 V at ss. The eighth unit sinks its bias.
 xshift itri_o itri_o gate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xoff gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long L, its leakage at ff 85 C robs the shift current
 
 * input diode and output mirror, common-centroid ABBA
 xdiode1 diode_drain gate vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=20 ad=2.17 as=2.17 pd=15.6 ps=15.6 ; 300 um2 a side
@@ -51,4 +54,5 @@ cw_itri_o itri_o vss 10f
 cw_gate gate vss 15f
 cw_itri itri vss 5f
 cw_sink sink vss 10f
+cw_cascode cascode vss 5f
 .ends

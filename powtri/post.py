@@ -120,25 +120,25 @@ def post_linearity(run_dir, expected=10):
 
 def post_drift(run_dir):
     freqs = {}
-    for tag in ("cold", "room", "hot"):
-        freqs[tag] = _steady(_waveform(os.path.join(run_dir, f"drift_{tag}.dat")))["freq"]
-        _print(f"freq_{tag}_khz", freqs[tag] / 1e3)
-    for tag in ("cold", "hot"):
-        _print("drift_pct", measure.relative_change(freqs[tag], freqs["room"]))
+    for celsius in (27, -20, 85):
+        freqs[celsius] = _steady(_waveform(os.path.join(run_dir, f"drift_{celsius}.dat")))["freq"]
+        print(f"# freq_khz at {celsius} C {freqs[celsius] / 1e3:.5g}")
+    for celsius in (-20, 85):
+        _print("drift_pct", measure.relative_change(freqs[celsius], freqs[27]))
 
 
 def post_supply(run_dir):
-    paths = _cases(run_dir, "supply")
-    pairs = {}
-    for path in paths:
-        match = re.search(r"supply_b(\d+)_(low|high)\.dat$", path)
+    cases = {}
+    for path in _cases(run_dir, "supply"):
+        match = re.search(r"supply_b(\d+)_([0-9.]+)\.dat$", path)
         if not match:
-            raise DataError(f"{path}: name is not supply_bN_low.dat or supply_bN_high.dat")
-        pairs.setdefault(match.group(1), {})[match.group(2)] = _steady(_waveform(path))["freq"]
-    for key in sorted(pairs):
-        if set(pairs[key]) != {"low", "high"}:
-            raise DataError(f"supply case b{key} lacks one of its two supplies")
-        low, high = pairs[key]["low"], pairs[key]["high"]
+            raise DataError(f"{path}: name is not supply_bN_VOLTS.dat")
+        volts = float(match.group(2))
+        cases.setdefault(match.group(1), {})[volts] = _steady(_waveform(path))["freq"]
+    for key in sorted(cases):
+        if sorted(cases[key]) != [1.62, 1.98]:
+            raise DataError(f"supply case b{key} is not run at 1.62 V and 1.98 V")
+        low, high = cases[key][1.62], cases[key][1.98]
         print(f"# b{key} freq_khz at 1.62 V {low / 1e3:.5g}, at 1.98 V {high / 1e3:.5g}")
         _print("supply_pct", measure.largest_deviation([high], low))
 

@@ -25,8 +25,8 @@ xdctrl8 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 * vbp and vcp stand-ins
 ibp vbp 0 1u
 xdbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vcp_src vcp_ref 0 {supply-0.95}
-rcp vcp_ref vcp 10k
+icp vcp 0 1u
+xdcp vcp vcp vddc vddc sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * integrator stand-in at the input node: itri_o flows out of the block
 iito itri_o 0 0
@@ -62,8 +62,8 @@ foreach ic 1u 2u
   meas dc i_lo find itri at=-$&half
   meas dc i_hi find itri at=$&half
   meas dc vin_mid find v(itri_o) at=0
-  meas dc vin_lo find v(itri_o) at=-$&half
-  meas dc vin_hi find v(itri_o) at=$&half
+  meas dc vin_neg find v(itri_o) at=-$ic
+  meas dc vin_pos find v(itri_o) at=$ic
   meas dc idd_mid find i(vdd_dut) at=0
   if i_mid > 0 and i_lo > 0 and i_hi > 0
     let gain = (i_hi - i_lo)/icv
@@ -73,9 +73,11 @@ foreach ic 1u 2u
     echo "dc_error_pct_$ic = $&err"
     echo "idd_ua_$ic = $&idd"
   end
-  if vin_lo > 0 and vin_hi > 0
-    echo "vin_lo_v_$ic = $&vin_hi"
-    echo "vin_hi_v_$ic = $&vin_lo"
+  if vin_neg > 0 and vin_pos > 0
+    let vin_min = vecmin(v(itri_o))
+    let vin_max = vecmax(v(itri_o))
+    echo "vin_min_v_$ic = $&vin_min"
+    echo "vin_max_v_$ic = $&vin_max"
   end
 
   * pin compliance: error at 0.3 V and the top of the range within 0.5% of itri at 0.7 V

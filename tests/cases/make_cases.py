@@ -48,17 +48,17 @@ def main():
           "the asymmetric case cut after 12 us")
 
     # drift: cold 5% low and hot 3% high, then the opposite order of sizes
-    for tag, period in (("cold", 10e-6 / 0.95), ("room", 10e-6), ("hot", 10e-6 / 1.03)):
-        write(os.path.join("drift_cold_low", f"drift_{tag}.dat"), steady_columns(t, period, 0.5, 3e-6, 1e-6),
-              f"drift case, {tag} at {1e-3 / period:.4g} kHz")
-    for tag, period in (("cold", 10e-6 / 1.03), ("room", 10e-6), ("hot", 10e-6 / 0.95)):
-        write(os.path.join("drift_hot_low", f"drift_{tag}.dat"), steady_columns(t, period, 0.5, 3e-6, 1e-6),
-              f"drift case, {tag} at {1e-3 / period:.4g} kHz")
+    for celsius, period in ((-20, 10e-6 / 0.95), (27, 10e-6), (85, 10e-6 / 1.03)):
+        write(os.path.join("drift_cold_low", f"drift_{celsius}.dat"), steady_columns(t, period, 0.5, 3e-6, 1e-6),
+              f"drift case, {celsius} C at {1e-3 / period:.4g} kHz")
+    for celsius, period in ((-20, 10e-6 / 1.03), (27, 10e-6), (85, 10e-6 / 0.95)):
+        write(os.path.join("drift_hot_low", f"drift_{celsius}.dat"), steady_columns(t, period, 0.5, 3e-6, 1e-6),
+              f"drift case, {celsius} C at {1e-3 / period:.4g} kHz")
 
     # supply: frequency falls 6% from 1.62 V to 1.98 V
-    write(os.path.join("supply_falling", "supply_b1_low.dat"), steady_columns(t, 10e-6, 0.5, 3e-6, 1e-6),
+    write(os.path.join("supply_falling", "supply_b1_1.62.dat"), steady_columns(t, 10e-6, 0.5, 3e-6, 1e-6),
           "supply case at 1.62 V, 100 kHz")
-    write(os.path.join("supply_falling", "supply_b1_high.dat"), steady_columns(t, 10e-6 / 0.94, 0.5, 3e-6, 1e-6),
+    write(os.path.join("supply_falling", "supply_b1_1.98.dat"), steady_columns(t, 10e-6 / 0.94, 0.5, 3e-6, 1e-6),
           "supply case at 1.98 V, 94 kHz")
 
     # start-up: en rises at 5 us, the first two periods run 20% long, then steady at 100 kHz

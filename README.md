@@ -1,0 +1,78 @@
+# powtri
+
+powtri is a current-mode triangle generator for SKY130 at 1.8 V. A SerDes PLL takes its triangle
+output current (itri) as the frequency-deviation profile of its spread-spectrum clock. I_Bias sets
+the frequency linearly, from 25 kHz at 0.5 uA to 200 kHz at 4 uA, through a MOS translinear squarer
+and a g_m trim loop. I_Control (1 to 2 uA) sets the peak-to-peak current on its own. The square
+wave sq is high while the triangle rises.
+
+The design is a squarer-linearised current-mode relaxation loop. A current-mode Schmitt trigger
+steers I_Control/80 onto a 20 pF MIM capacitor. An NMOS transconductor reads the capacitor, and its
+drain current, less its bias I_T and amplified 12 times, is the triangle current that the Schmitt
+trigger compares against +I_Control/2 and -I_Control/2. The frequency is f = K·g_m/(2·N·C) with
+K = 12 and N = 80. The trim loop holds a replica pair of the transconductor, 25 mV apart, at a
+difference current of I_Bias/3, so g_m follows I_Bias.
+
+```
+            ibias                          ictrl
+              |                              |
+   +----------v-----------+        +---------v----------+
+   | powtri_squarer       |  ia,   | powtri_bias        |  vctrl, vbn, vbp,
+   | squarer + trim loop  |<-------| V_GS/R reference,  |  vcn, vcp to every block
+   +----------+-----------+ dvref  | start-up, en       |
+              | it, itc (I_T)      +--------------------+
+   +----------v--------------------------------+
+   | powtri_integrator                         |      +------------------+
+   | charge source/sink, transconductor,       |<-----| powtri_schmitt   |--> sq
+   | gain 12 and split, catch                  |  up  | current Schmitt  |
+   +----+----------------+----------------+----+      +--------^---------+
+        | cap            | itri_o         | itri_s             |
+   +----v-----------+    |                +--------------------+
+   | powtri_        |  +-v---------------+
+   | capacitor 20pF |  | powtri_output   |--> itri = I_Control + itri_o
+   +----------------+  +-----------------+
+```
+
+## Ports
+
+| port | direction | range | notes |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | one domain |
+| vss | ground | 0 V | |
+| en | input | CMOS 1.8 V | high runs the generator; low stops it, itri goes to zero and sq low |
+| ibias | current into the pin | 0.5 to 4 uA | 2 uA for 100 kHz at the typical corner |
+| ictrl | current into the pin | 1 to 2 uA | sets the amplitude |
+| itri | current out of the pin | I_Control ± I_Control/2 | into the PLL's diode-connected NMOS, 0.3 V to vdd - 0.55 V |
+| sq | output | CMOS 1.8 V | up to 50 fF |
+
+## Results
+
+RESULTS-TABLE
+
+## Using it
+
+Two commands do all the set-up:
+
+| command | what it does |
+|---|---|
+| `make bench CASE=tune IBIAS=2u ICTRL=2u CORNER=ss TEMP=-20` | one testbench at one corner through `signoff sim`; tune prints frequency, duty, p-p and centre offset. `make bench` alone runs tune at tt. CASE is one of tune, power, linearity, drift, supply, startup, biasstart, biasloop, gmloop; CORNER is tt, ss or ff. |
+| `make check` | the test command: pytest on the measurement package, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` |
+
+`make budget`, `make layout`, `make pex`, `make model` and `make datasheet` are not built yet. Each
+stops with a message and stands in `signoff/pending`.
+
+The project needs `signoff`, the sign-off command installed on the design machine, with ngspice 45
+and the sky130A kit under `$PDK_ROOT`. `signoff run` ends in one verdict line, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that every failing item is on the pending list, which `make check`
+prints. Python 3 with numpy, scipy and pytest runs the measurements (`pip install -r requirements.txt`).
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `circuits/` | one hand-written SPICE subcircuit a block, and the top cell `powtri`. The integrator is typed out by `circuits/powtri_integrator.py`. |
+| `benches/` | the ngspice testbenches under sign-off, their shared fixture, and block benches in `benches/blocks/` |
+| `powtri/` | the measurement package: frequency, duty, p-p, centre, linearity, start-up, drift and supply from the vectors each bench writes |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest cases; `tests/cases/` holds synthetic waveforms written by `tests/cases/make_cases.py` |
+| `doc/` | design review and design notes |
