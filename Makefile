@@ -11,7 +11,7 @@ CASES := tune power linearity drift supply startup biasstart biasloop gmloop
 CORNERS := tt ss ff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: bench check test signoff budget layout pex model datasheet clean
+.PHONY: bench check test signoff blocks budget layout pex model datasheet clean
 
 bench:
 	@case " $(CASES) " in *" $(CASE) "*) ;; *) echo "make bench: unknown CASE '$(CASE)'; one of: $(CASES)" >&2; exit 2;; esac
@@ -39,3 +39,14 @@ budget layout pex model datasheet:
 
 clean:
 	rm -rf build
+
+# block benches at tt, plain ngspice; each prints its own figures
+BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
+
+blocks:
+	@mkdir -p build/blocks
+	@for deck in $(BLOCK_BENCHES); do \
+	  name=$$(basename $$deck .sp); \
+	  ngspice -b $$deck > build/blocks/$$name.log 2>&1 || { echo "$$name: ngspice failed, see build/blocks/$$name.log"; exit 1; }; \
+	  echo "== $$name"; grep -E '^[a-z_0-9.]+ += +[-+0-9.eE]+ *$$' build/blocks/$$name.log; \
+	done

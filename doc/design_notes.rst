@@ -94,3 +94,57 @@ Narrow catch copy
 Gain-stage delay of 47 ns
    104 nA in the first mirror diode and a large gate line made the split slow. Smaller units
    and an extra I_Control/24 in the diode, removed again at the split's gate, give 24 ns.
+
+Charge current 8% low
+   A series string of n nfet_01v8 units of W = 1 um, L = 4 um carries 8% less than one unit's
+   current over n, at every corner, so the first charge current was 22.9 nA. The drain voltage
+   was only about 1% of it. Three strings of 27, 28 and 28 units give 24.8 nA to 25.3 nA at tt,
+   ss and ff.
+
+Split outputs do not match
+   The two outputs of the gain stage differ by about 6% of I_Control at one sigma over 20
+   mismatch seeds, against a budget of 0.35%. Their nfet units are W = 1 um, L = 1 um for
+   speed, and a class-A mirror large enough to match would lag by hundreds of ns. Not fixed in
+   the first cut; the centre row stays pending until a class-AB or swapped split is built.
+
+Catches alternate at high I_Bias
+   At I_Bias 4 uA, and already at 2.4 uA, the low catch (gain 400) pushes the capacitor up at
+   150 mV/us, the transconductor then sinks too much and the high catch fires, so the loop
+   relaxes between the two catches every 1.7 us and never reaches the triangle. A catch acting
+   on the amplified itri_s is a first-order loop with a time constant of 31 ns over its gain at
+   4 uA, against about 50 ns of path delay, so any gain above about 0.3 overshoots.
+
+Output copy
+-----------
+
+Sink drains above vctrl
+   The sink cascode's bias was a fixed 0.25 uA, which put the sink drains 77 mV above vctrl at
+   I_Control 1 uA and the DC copy 0.57% high. The bias now comes from a copy of one vctrl unit,
+   and the sink drains sit within 1.5 mV of vctrl.
+
+Leakage at ff
+   A minimum-length off device on the gate node leaked 10 nA at 85 C. It is W = 0.42 um,
+   L = 1 um now.
+
+DC copy does not match to 0.5%
+   Eight sink units of 4 um² each against the eight units of the ictrl diode give a centre sigma
+   of 1.9% to 2.2% of I_Control over 20 seeds. The ictrl diode itself sets a floor near 1.5%, so
+   the fix is a larger ictrl diode in the bias block with every vctrl copy resized to it. Not
+   done in the first cut.
+
+Schmitt trigger (first cut)
+---------------------------
+
+Slow decision
+   The first Schmitt trigger decided 148 ns after the crossing at 0.8 nA/ns, because the 45 fF
+   input node had to climb from its clamp back to its bias (about 18 fC) before the decision
+   node could move.
+
+Input device in triode
+   An nfet common-gate input went into triode while up was low, and decisions took microseconds
+   with chatter. The input is a pfet_01v8_lvt common-gate device with a clamp on the decision
+   node.
+
+Detector trip current
+   The detector's trip current shifted both thresholds by -70 nA. The load copy was shortened to
+   pay for it.
