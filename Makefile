@@ -40,13 +40,16 @@ budget layout pex model datasheet:
 clean:
 	rm -rf build
 
-# block benches at tt, plain ngspice; each prints its own figures
+# block benches, plain ngspice at one corner; each prints its own figures
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
 blocks:
-	@mkdir -p build/blocks
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make blocks: unknown CORNER '$(CORNER)'; one of: $(CORNERS)" >&2; exit 2;; esac
+	@mkdir -p build/blocks/$(CORNER)
 	@for deck in $(BLOCK_BENCHES); do \
 	  name=$$(basename $$deck .sp); \
-	  ngspice -b $$deck > build/blocks/$$name.log 2>&1 || { echo "$$name: ngspice failed, see build/blocks/$$name.log"; exit 1; }; \
-	  echo "== $$name"; grep -E '^[a-z_0-9.]+ += +[-+0-9.eE]+ *$$' build/blocks/$$name.log; \
+	  if [ $(CORNER) != tt ] && grep -q 'sky130.lib.spice tt_mm' $$deck; then echo "== $$name: mismatch bench, run at tt only"; continue; fi; \
+	  benches/blocks/corner.sh $(CORNER) < $$deck > build/blocks/$(CORNER)/$$name.sp; \
+	  ngspice -b build/blocks/$(CORNER)/$$name.sp > build/blocks/$(CORNER)/$$name.log 2>&1 || { echo "$$name: ngspice failed, see build/blocks/$(CORNER)/$$name.log"; exit 1; }; \
+	  echo "== $$name ($(CORNER))"; grep -E '^[a-z_0-9.]+ += +[-+0-9.eE]+ *$$' build/blocks/$(CORNER)/$$name.log; \
 	done

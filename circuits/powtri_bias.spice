@@ -65,6 +65,15 @@ xcl_vbn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 xcl_vcn vcn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcl_vctrl vctrl enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* line decoupling
+* The Schmitt trigger's switching kicks vctrl by 6 mV and vbp by 4 mV through gate-drain capacitance,
+* which moved I_T by 1% right after each edge and made the trigger chatter at 200 kHz.
+xdec_vbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdec_vcp vdd vcp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdec_vbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdec_vcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdec_vctrl vctrl vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
 * wire loads
 cw_vbp vbp vss 20f
 cw_vbn vbn vss 20f

@@ -1,11 +1,13 @@
 # Types out circuits/powtri_integrator.spice: python3 circuits/powtri_integrator.py circuits/powtri_integrator.spice
 import sys
 out = []
-def mos(name, kind, d, g, s, b, w, l, note=''):
+def mos(name, kind, d, g, s, b, w, l, note='', m=1):
     model = {'n': 'sky130_fd_pr__nfet_01v8', 'p': 'sky130_fd_pr__pfet_01v8', 'pl': 'sky130_fd_pr__pfet_01v8_lvt'}[kind]
     a = 0.29 * w
     p = 2 * (w + 0.29)
     line = f'x{name} {d} {g} {s} {b} {model} w={w:g} l={l:g} ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}'
+    if m != 1:
+        line += f' m={m}'
     if note:
         line += f' ; {note}'
     out.append(line)
@@ -50,6 +52,21 @@ mos('feed_cas', 'n', 'pgate', 'vctrl', 'feed_top', 'vss', 4, 0.5)
 string('pref', 'p', 'pref_top', 'pgate', 'vdd', 'vdd', 8, 4, 10)
 mos('pref_cas', 'pl', 'pgate', 'pgate', 'pref_top', 'vdd', 8, 0.5)
 mos('pgate_off', 'p', 'pgate', 'en', 'vdd', 'vdd', 0.42, 1, 'long, so its leakage stays far below the line current at 85 C')
+
+label('charge source kick')
+# The source's gate line carries several pF and only 25 nA pulls it from vdd, which took 100 us.
+# For about 7 us after en rises a 4 uA diode of about the same V_GS drags it to its final level.
+mos('kick_charge', 'p', 'kick_delay', 'vbp', 'vdd', 'vdd', 0.42, 4, 'about 50 nA, so the kick lasts about 7 us')
+mos('kick_reset', 'n', 'kick_delay', 'enb', 'vss', 'vss', 0.42, 1)
+out.append('xkick_cap kick_delay vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14')
+mos('kick_inv_n', 'n', 'kick_late', 'kick_delay', 'vss', 'vss', 0.42, 1)
+mos('kick_inv_p', 'p', 'kick_late', 'kick_delay', 'vdd', 'vdd', 0.42, 1)
+mos('kick_diode', 'p', 'kick_ref', 'kick_ref', 'vdd', 'vdd', 5.2, 2, 'lands about 25 mV under the final pgate at tt')
+mos('kick_feed_en', 'n', 'kick_ref', 'en', 'kick_feed_a', 'vss', 4, 0.5)
+mos('kick_feed_late', 'n', 'kick_feed_a', 'kick_late', 'kick_feed_b', 'vss', 4, 0.5)
+mos('kick_feed', 'n', 'kick_feed_b', 'vbn', 'vss', 'vss', 8, 2, 'four vbn units, 4 uA')
+mos('kick_pass_en', 'n', 'pgate', 'en', 'kick_pass', 'vss', 2, 0.5)
+mos('kick_pass_late', 'n', 'kick_pass', 'kick_late', 'kick_ref', 'vss', 2, 0.5)
 
 label('charge source')
 string('source', 'p', 'source_top', 'pgate', 'vdd', 'vdd', 8, 4, 10, 'eight units of 40 um2 in series for 1% match at 25 nA')
@@ -99,33 +116,32 @@ for side in ('s', 'o'):
         mos(f'p_{side}{k}', 'p', f'itri_{side}', 'psrc', 'vdd', 'vdd', SW, SL,
             '480 um2 a side near 1.26 V of V_GS for 0.2% match' if k == 0 else '')
 
-label('catch high')
-mos('ch_copy', 'p', 'ch_drain', 'it', 'vdd', 'vdd', PW, PL)
-mos('ch_cas', 'pl', 'catch_high', 'it', 'ch_drain', 'vdd', 1, 0.5)
-for k in range(2):
-    mos(f'ch_ref{k}', 'n', 'catch_high', 'vctrl', 'vss', 'vss', 1, 4, 'trips at itri_s = 1.375 I_Control' if k == 0 else '')
-mos('ch_diode', 'n', 'catch_high', 'catch_high', 'vss', 'vss', 1, 1)
-mos('ch_off', 'n', 'catch_high', 'enb', 'vss', 'vss', 0.42, 1, 'long, so its leakage stays far below the line current at 85 C')
-mos('ch_drive', 'n', 'ch_lim', 'catch_high', 'vss', 'vss', 10, 1, 'ten times the excess')
-mos('ch_limit', 'n', 'cap', 'vbn', 'ch_lim', 'vss', 20, 2, 'ten vbn diodes, so at most 10 uA')
-
-label('catch low')
-mos('cl_replica', 'p', 'catch_ref', 'catch_ref', 'vdd', 'vdd', PW, PL, 'the first mirror diode at its current for itri_s = -I_Control')
-for k in range(2):
-    string(f'cl_ref{k}', 'n', 'catch_ref', 'vctrl', 'vss', 'vss', 5, 1, 4)
-mos('cl_pair_it', 'n', 'catch_low', 'it', 'cl_tail', 'vss', 1, 1)
-mos('cl_pair_ref', 'n', 'cl_load', 'catch_ref', 'cl_tail', 'vss', 1, 1)
-string('cl_tail', 'n', 'cl_tail', 'vbn', 'vss', 'vss', 10, 2, 2, '0.1 uA tail')
-mos('cl_load', 'p', 'cl_load', 'cl_load', 'vdd', 'vdd', 1, 1)
-mos('cl_mirror', 'p', 'catch_low', 'cl_load', 'vdd', 'vdd', 1, 1)
-mos('cl_diode', 'p', 'catch_low', 'catch_low', 'vdd', 'vdd', 0.5, 2)
-mos('cl_off', 'p', 'catch_low', 'en', 'vdd', 'vdd', 0.42, 1, 'long, so its leakage stays far below the line current at 85 C')
-mos('cl_drive', 'p', 'cl_lim', 'catch_low', 'vdd', 'vdd', 50, 0.5, '400 times the excess, so the 0.1 uA tail gives the full 10 uA')
-mos('cl_limit', 'p', 'cap', 'vbp', 'cl_lim', 'vdd', 80, 2, 'twenty vbp diodes, about 10 uA with the drop across the drive')
+label('catch')
+# A pair compares the capacitor with the dummy node, which sits at the operating point. Each side
+# feeds its diode only what exceeds 3/5 of the tail, so the catch is dead within about 30 mV and
+# the triangle never reaches it. Tail and thresholds are counted in the same units, so the dead
+# zone holds over corners. The loop closes straight on the capacitor, with no gain-stage delay in
+# it, so a gain of ten near release still settles without overshoot.
+mos('catch_sense', 'n', 'catch_down', 'cap', 'catch_tail', 'vss', 8, 2, 'weak inversion at 0.6 uA, 0.8 mV sigma')
+mos('catch_ref', 'n', 'catch_up', 'itc', 'catch_tail', 'vss', 8, 2)
+for k in range(5):
+    mos(f'catch_tail{k}', 'n', 'catch_tail', 'vbn', 'vss', 'vss', 2, 8, 'five units of about 0.25 uA' if k == 0 else '')
+for k in range(3):
+    mos(f'catch_th{k}', 'n', 'catch_th', 'vbn', 'vss', 'vss', 2, 8, 'three units, the threshold' if k == 0 else '')
+mos('catch_th_diode', 'p', 'catch_th', 'catch_th', 'vdd', 'vdd', 4, 4)
+mos('catch_up_th', 'p', 'catch_up', 'catch_th', 'vdd', 'vdd', 4, 4)
+mos('catch_down_th', 'p', 'catch_down', 'catch_th', 'vdd', 'vdd', 4, 4)
+mos('catch_th_off', 'p', 'catch_th', 'en', 'vdd', 'vdd', 0.42, 1, 'long, so its leakage stays far below the line current at 85 C')
+mos('catch_up_diode', 'pl', 'catch_up', 'catch_up', 'vdd', 'vdd', 1, 2, 'low Vt leaves the pair its drain voltage at ss')
+mos('catch_up_drive', 'pl', 'cap', 'catch_up', 'vdd', 'vdd', 1, 2, 'ten units, at most 5 uA into the capacitor', m=10)
+mos('catch_down_diode', 'pl', 'catch_down', 'catch_down', 'vdd', 'vdd', 1, 2)
+mos('catch_down_copy', 'pl', 'catch_sink', 'catch_down', 'vdd', 'vdd', 1, 2)
+mos('catch_sink_diode', 'n', 'catch_sink', 'catch_sink', 'vss', 'vss', 1, 2)
+mos('catch_down_drive', 'n', 'cap', 'catch_sink', 'vss', 'vss', 1, 2, 'ten units, at most 5 uA out of the capacitor', m=10)
 
 label('wire loads')
 for net, c in [('it', 15), ('cap', 20), ('itc', 10), ('ngate', 10), ('psrc', 10),
-               ('itri_s', 10), ('itri_o', 10), ('source', 3), ('sink', 3), ('up', 5), ('catch_high', 3), ('catch_low', 3)]:
+               ('itri_s', 10), ('itri_o', 10), ('source', 3), ('sink', 3), ('up', 5), ('catch_up', 3), ('catch_down', 3), ('catch_sink', 3), ('catch_th', 3), ('pgate', 20)]:
     out.append(f'cw_{net} {net} vss {c}f')
 out.append('')
 out.append('.ends powtri_integrator')

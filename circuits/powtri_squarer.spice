@@ -65,10 +65,10 @@ xtrim_n_off trim_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 xtrim_n2 sum trim_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; adds I_trim/4 to the sum
 
 * reference string
-xres1 dvref res_a vss sky130_fd_pr__res_high_po w=1 l=18
-xres2 res_a centre vss sky130_fd_pr__res_high_po w=1 l=18
-xres3 centre res_b vss sky130_fd_pr__res_high_po w=1 l=18
-xres4 res_b low vss sky130_fd_pr__res_high_po w=1 l=18
+xres1 dvref res_a vss sky130_fd_pr__res_high_po w=1 l=15.8
+xres2 res_a centre vss sky130_fd_pr__res_high_po w=1 l=15.8
+xres3 centre res_b vss sky130_fd_pr__res_high_po w=1 l=15.8
+xres4 res_b low vss sky130_fd_pr__res_high_po w=1 l=15.8
 xlow_off low enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * centre follower
