@@ -108,11 +108,32 @@ Split outputs do not match
    the first cut; the centre row stays pending until a class-AB or swapped split is built.
 
 Catches alternate at high I_Bias
-   At I_Bias 4 uA, and already at 2.4 uA, the low catch (gain 400) pushes the capacitor up at
-   150 mV/us, the transconductor then sinks too much and the high catch fires, so the loop
-   relaxes between the two catches every 1.7 us and never reaches the triangle. A catch acting
+   At I_Bias 4 uA, and already at 2.4 uA, the low catch (gain 400) pushed the capacitor up at
+   150 mV/us, the transconductor then sank too much and the high catch fired, so the loop
+   relaxed between the two catches every 1.7 us and never reached the triangle. A catch acting
    on the amplified itri_s is a first-order loop with a time constant of 31 ns over its gain at
-   4 uA, against about 50 ns of path delay, so any gain above about 0.3 overshoots.
+   4 uA, against about 50 ns of path delay, so any gain above about 0.3 overshoots. The catch
+   now compares the capacitor with the dummy node, which sits at the operating point, through a
+   pair whose sides feed their drives only above 3/5 of the tail. Tail and thresholds are counted
+   in the same vbn units. It releases about 18 mV from the operating point with no overshoot and
+   carries no current in steady state.
+
+Charge source off for 100 us after enable
+   The charge source's gate line carries about 5 pF of series strings and only the 25 nA feed
+   pulled it down from vdd, so for about 100 us only the sink worked and the capacitor stalled.
+   For about 7 us after en rises, a 4 uA diode of nearly the final V_GS now drags the line down,
+   and the line is within 30 mV of its final value 5 us after enable.
+
+Chatter after each edge at I_Bias 4 uA
+   Switching the Schmitt trigger kicked vctrl by 6 mV and vbp by 4 mV through gate-drain
+   capacitance. At 4 uA the trim current sits on its 5 uA cap, which follows vbp, so I_T moved by
+   1.3% right after each edge, itri_s jumped by 1.8 uA and the trigger switched back. Decoupling
+   of 1 pF to 2 pF on every bias line halves the kicks, but the trigger still switches twice at
+   one edge of each period at 4 uA. Not fixed in the first cut.
+
+Trim cap raised to 12 uA latched
+   With twelve units on the trim cap the trim loop latched at start-up with I_T near 30 uA at
+   I_Bias 2 uA, because one replica went into triode. The cap is back at five units.
 
 Output copy
 -----------
@@ -148,3 +169,21 @@ Input device in triode
 Detector trip current
    The detector's trip current shifted both thresholds by -70 nA. The load copy was shortened to
    pay for it.
+
+Schmitt trigger (second cut)
+----------------------------
+
+Input node climbing back from its clamp
+   Switching the hysteresis current at the input cut the input device off, so each decision
+   first had to recharge 45 fF from the clamp. The hysteresis now switches on the load side, the
+   input device runs between I_m and I_Control + I_m and never cuts off, and the input node moves
+   only tens of mV. The delay at 0.8 nA/ns fell from 148 ns to 34 ns at tt (45 ns at ss).
+
+Clamp leakage moved the thresholds
+   Raising the detector current lifted its trip point above the clamp reference, and the clamps
+   leaked up to 90 nA into the decision node, a centre offset of 1% to 4%. The replica is now fed
+   from vbp, and the load is sized 0.1 uA above the input bias to pay the remaining leak.
+
+No decision on the fast ramp after enable
+   The 100 um² hysteresis mirror gate needs 2.5 us to settle after en rises, so the delay bench
+   starts its fast ramp at 5 us.

@@ -35,7 +35,8 @@ circuit simulation.
      - Schmitt delay under the real ramp (0.1 to 0.8 nA/ns): with 1 to 8 fC on the decision
        node, t_s is 50 to 400 ns, which bends linearity by 1.4% to 5.1% with γ = 4.
      - blocks linearity
-     - Low-impedance biased input with a preamplifier, budget t_s ≤ 30 ns at 200 kHz.
+     - Common-gate input that never cuts off, hysteresis switched on the load side and a
+       clamped decision node. t_s is 34 ns at tt and 45 ns at ss at 0.8 nA/ns, against 30 ns.
      - block bench ``schmitt_delay`` at tt, ss and ff; ``linearity`` at I_Control 1 uA
    * - 3
      - A gain stage sized only for the centre budget lags the Schmitt input by 0.32 us,
@@ -62,8 +63,9 @@ circuit simulation.
      - Only the 25 nA charge current moves the capacitor after enable, so reaching the
        window takes 40 to 57 periods.
      - blocks start-up
-     - A catch tapered with the excess of itri_s drives the capacitor toward its window and
-       releases itself.
+     - A catch compares the capacitor with the dummy node, which sits at the operating point,
+       and drives it there with a dead zone of about 18 mV, so it releases without overshoot. A
+       kick of 7 us brings the charge source's gate line to its level after enable.
      - ``startup`` row (en at 0.5, 2 and 4 uA, a supply ramp under en, en low for 2 us, late
        I_Bias), ``biasstart`` row, block bench ``integrator_catch``
    * - 7
@@ -122,14 +124,16 @@ They were checked against the first-cut circuit as noted.
    * - 3
      - Gain-stage outputs sized for the centre budget are too slow for the linearity budget.
      - conflict between two budgets
-     - The split outputs are long devices and the first mirror is small; see the block bench
-       for the delay.
+     - Holds. The split units are small for speed (20 ns), and their mismatch is about 6% of
+       I_Control at one sigma. Not fixed in the first cut; a class-AB or swapped split is the
+       next step.
      - block bench ``integrator_split``; ``centre`` and ``linearity`` rows
    * - 4
      - A fixed 10 uA catch overshoots a 3 mV release window at I_Bias 4 uA and I_Control 1 uA
        and alternates for ever.
      - blocks start-up
-     - The catch current is tapered with the excess of itri_s.
+     - Holds for the first catch, which alternated for ever at 4 uA. The catch now acts on the
+       capacitor voltage with a dead zone and no gain-stage delay in its loop.
      - ``startup`` row, case I_Bias 4 uA at I_Control 1 uA
    * - 5
      - Duty and centre can pass on the schematic although they require the extracted core.
@@ -140,5 +144,6 @@ They were checked against the first-cut circuit as noted.
    * - 6
      - A one-sided limit passes a falling frequency or a low-reading model.
      - hides an unmet row
-     - supply_pct is the magnitude of the change; err_pct will be a magnitude too.
+     - supply_pct is the magnitude of the change. The model's err_pct must be a magnitude too;
+       the model is not built yet and its row is pending.
      - pytest ``test_supply_change_is_a_magnitude_when_frequency_falls``

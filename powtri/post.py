@@ -150,9 +150,22 @@ def post_startup(run_dir):
             raise DataError(f"{path}: startup needs v(en) and v(vdd)")
         t = vectors["time"]
         start = _start_time(t, vectors["v(en)"], vectors["v(vdd)"])
-        periods = measure.startup_periods(t, vectors["v(sq)"], vectors["i(vmeas_tri)"], start)
-        print(f"# {os.path.basename(path)} start at {start * 1e6:.4g} us")
+        name = os.path.basename(path)
+        try:
+            periods = measure.startup_periods(t, vectors["v(sq)"], vectors["i(vmeas_tri)"], start)
+        except measure.WaveformError as error:
+            # a case that never settles still fails its row: report the run length as a lower bound
+            bound = (t[-1] - start) * _nominal_frequency(vectors)
+            print(f"# {name}: {error}; the figure is the run length, a lower bound")
+            _print("startup_periods", bound)
+            continue
+        print(f"# {name} start at {start * 1e6:.4g} us")
         _print("startup_periods", periods)
+
+
+def _nominal_frequency(vectors):
+    """Frequency of the plan at the measured I_Bias, 50 kHz/uA, for bounds only."""
+    return 5e10 * float(np.mean(vectors["i(vmeas_bias)"][-16:]))
 
 
 def _start_time(t, en, vdd):
