@@ -18,7 +18,7 @@ foreach ic 1u 2u
     alterparam ibias = $ib
     reset
     * about twelve periods at the nominal 50 kHz/uA
-    let stop = 12/(5e10*$ib)
+    let stop = 15/(5e10*$ib)
     let step = stop/4000
     save v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
     tran $&step $&stop 0 $&step

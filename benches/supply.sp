@@ -15,7 +15,7 @@ foreach ib 0.5u 2u 4u
     alterparam vsupply = $volts
     alterparam ibias = $ib
     reset
-    let stop = 12/(5e10*$ib)
+    let stop = 15/(5e10*$ib)
     let step = stop/4000
     save v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
     tran $&step $&stop 0 $&step

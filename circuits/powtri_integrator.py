@@ -55,10 +55,10 @@ mos('pgate_off', 'p', 'pgate', 'en', 'vdd', 'vdd', 0.42, 1, 'long, so its leakag
 
 label('charge source kick')
 # The source's gate line carries several pF and only 25 nA pulls it from vdd, which took 100 us.
-# For about 7 us after en rises a 4 uA diode of about the same V_GS drags it to its final level.
-mos('kick_charge', 'p', 'kick_delay', 'vbp', 'vdd', 'vdd', 0.42, 4, 'about 50 nA, so the kick lasts about 7 us')
+# For about 14 us after en rises a 4 uA diode of about the same V_GS drags it to its final level.
+mos('kick_charge', 'p', 'kick_delay', 'vbp', 'vdd', 'vdd', 0.42, 4, 'about 50 nA, so the kick lasts about 14 us')
 mos('kick_reset', 'n', 'kick_delay', 'enb', 'vss', 'vss', 0.42, 1)
-out.append('xkick_cap kick_delay vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14')
+out.append('xkick_cap kick_delay vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20')
 mos('kick_inv_n', 'n', 'kick_late', 'kick_delay', 'vss', 'vss', 0.42, 1)
 mos('kick_inv_p', 'p', 'kick_late', 'kick_delay', 'vdd', 'vdd', 0.42, 1)
 mos('kick_diode', 'p', 'kick_ref', 'kick_ref', 'vdd', 'vdd', 5.2, 2, 'lands about 25 mV under the final pgate at tt')

@@ -29,7 +29,7 @@ xfeed_off feed en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 xsq1 stack stack vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.6 ps=56.6 ; wide for weak inversion at 0.7 uA
 xsq2 top top stack stack sky130_fd_pr__nfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.6 ps=56.6
 xsq3 vdd top square square sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xsq4 sum square vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.6 ps=50.6 ; I_sq/4, kept under I_T/4 at every corner
+xsq4 sum square vss vss sky130_fd_pr__nfet_01v8_lvt w=37 l=1 ad=10.73 as=10.73 pd=74.58 ps=74.58 ; I_sq/4, kept under I_T/4 at every corner
 xia1 ia ia vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xia2 ia ia vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xia3 square ia vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; I_a/2 for the follower
@@ -54,11 +54,13 @@ xmid_c mid vcp mid_d vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 
 
 * trim current
 xtrim_supply trim_supply enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrim_lim1 trim_s vbp trim_supply vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; five 1 uA units cap the trim, so the replicas never reach triode
+xtrim_lim1 trim_s vbp trim_supply vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; seven 1 uA units cap the trim, so the replicas never reach triode
 xtrim_lim2 trim_s vbp trim_supply vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtrim_lim3 trim_s vbp trim_supply vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtrim_lim4 trim_s vbp trim_supply vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtrim_lim5 trim_s vbp trim_supply vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrim_lim6 trim_s vbp trim_supply vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrim_lim7 trim_s vbp trim_supply vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtrim_p trim_n trim_in trim_s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low Vt keeps trim_out high enough for rep_b
 xtrim_n1 trim_n trim_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtrim_n_off trim_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

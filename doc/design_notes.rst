@@ -128,12 +128,19 @@ Chatter after each edge at I_Bias 4 uA
    Switching the Schmitt trigger kicked vctrl by 6 mV and vbp by 4 mV through gate-drain
    capacitance. At 4 uA the trim current sits on its 5 uA cap, which follows vbp, so I_T moved by
    1.3% right after each edge, itri_s jumped by 1.8 uA and the trigger switched back. Decoupling
-   of 1 pF to 2 pF on every bias line halves the kicks, but the trigger still switches twice at
-   one edge of each period at 4 uA. Not fixed in the first cut.
+   of 1 pF to 2 pF on every bias line halves the kicks. The rest of the fix is in the next note.
 
-Trim cap raised to 12 uA latched
-   With twelve units on the trim cap the trim loop latched at start-up with I_T near 30 uA at
-   I_Bias 2 uA, because one replica went into triode. The cap is back at five units.
+Trim current on its cap at I_Bias 4 uA
+   Once ΔV_ref was cut to centre the frequency, I_T at 4 uA needed about 18 uA, but the squarer
+   gave only a third of it and the trim stopped at its 5 uA cap. g_m fell short, the trim loop
+   lost its gain (no unity crossing at ff), and I_T followed every kick on vbp. Raising the cap
+   to twelve units latched the trim loop at start-up with I_T near 30 uA, because one replica
+   went into triode. The squarer output device is now 1.5 times wider and the cap is seven units,
+   which gives 203 kHz at 4 uA with no chatter at tt and ff.
+
+Kick too short at ss
+   At ss and 1.62 V the 7 us kick ended with the source's gate line 0.45 V above its level, and
+   the loop at 4 uA took 60 us to start. The kick now lasts about 14 us.
 
 Output copy
 -----------
