@@ -12,9 +12,11 @@ With K = 12, N = 80 and C = 20 pF the loop runs at
    f = K·g_m / (2·N·C)
 
 so the frequency follows g_m of the transconductor. The squarer block sets I_T so that
-g_m = I_Bias/(3·ΔV_ref) with ΔV_ref = 25 mV, which is 26.7 uS and 100 kHz at I_Bias = 2 uA. The
-capacitor swings I_Control/(K·g_m), 6 mV at 100 kHz, around the point where the transconductor
-carries I_T.
+g_m = I_Bias/(3·ΔV_ref). The plan's ΔV_ref of 25 mV gives 26.7 uS and 100 kHz at I_Bias = 2 uA on
+paper, but the gain stage, the Schmitt delay and the charge-current ratio together take about 13%
+off, so the string is cut to 22.1 mV, which puts the loop at 96 kHz to 98 kHz at tt. The capacitor
+swings I_Control/(K·g_m), about 6 mV at 100 kHz, around the point where the transconductor carries
+I_T.
 
 Blocks
 ------
@@ -28,18 +30,20 @@ Blocks
    * - ``powtri_bias``
      - V_GS/R reference at 1 uA on an nfet_01v8_lvt of W/L = 0.42/4, whose V_GS (0.75 V) moves
        less than 4 mV from -20 to 85 C; 714 kohm of res_high_po; a follower start-up that turns
-       itself off; the bias lines; the ictrl input diode; clamps that turn every line off while
-       en is low. ref_out and ref_in are the loop-break pair of the reference.
+       itself off; the bias lines with 1 pF to 2 pF of decoupling each; the ictrl input diode;
+       clamps that turn every line off while en is low. ref_out and ref_in are the loop-break pair of the reference.
    * - ``powtri_squarer``
      - six-unit ibias input; weak-inversion translinear squarer on nfet_01v8_lvt as the
-       feed-forward part of I_T; trim loop with a half-size replica pair 25 mV apart, held at a
-       difference of I_Bias/6 by an integrator on 1 pF; outputs it and itc. trim_out and
+       feed-forward part of I_T; trim loop with a half-size replica pair 22.1 mV apart, held at a
+       difference of I_Bias/6 by an integrator on 1 pF, whose trim current is capped at seven vbp
+       units; outputs it and itc. trim_out and
        trim_in are the loop-break pair of the trim loop.
    * - ``powtri_integrator``
      - always-on charge source and sink steered between the capacitor and a dummy node held by a
        replica diode on itc; transconductor; first mirror (gain 4) and split (3 and 3) into
-       itri_s and itri_o; catches that start the loop. Typed out by
-       ``circuits/powtri_integrator.py``.
+       itri_s and itri_o; a catch that compares the capacitor with the dummy node through a
+       dead zone of about 18 mV; a 14 us kick that brings the charge source's gate line to its
+       level after enable. Typed out by ``circuits/powtri_integrator.py``.
    * - ``powtri_capacitor``
      - four 5 pF cap_mim_m3_1 units
    * - ``powtri_schmitt``

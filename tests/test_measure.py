@@ -122,3 +122,22 @@ def test_cli_exits_non_zero_on_bad_input(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["tune"]) == 1
     assert post.main(["nosuchbench"]) == 2
+
+
+def test_startup_that_never_settles_reports_the_run_length(tmp_path, capsys):
+    t = np.arange(3001) * 5e-8
+    period = np.where(t < 75e-6, 10e-6, 13e-6)
+    phase = np.mod(np.cumsum(np.r_[0, np.diff(t)] / period), 1.0)
+    sq = np.where(phase < 0.5, 1.8, 0.0)
+    tri = np.where(phase < 0.5, 1e-6 + 4e-6 * phase, 3e-6 - 4e-6 * (phase - 0.5))
+    # periods alternate in length up to the end, so nothing is steady
+    sq[t > 140e-6] = np.where(np.mod(t[t > 140e-6], 3e-6) < 1e-6, 1.8, 0.0)
+    names = "time v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias) v(vdd) v(en)"
+    rows = np.column_stack([t, sq, tri, np.full_like(t, 2e-6), np.full_like(t, 2e-6),
+                            np.full_like(t, 1.8), np.where(t > 1e-6, 1.8, 0.0)])
+    np.savetxt(tmp_path / "startup_1.dat", rows, header=names, comments="")
+    post.post_startup(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "lower bound" in out
+    value = float(out.strip().splitlines()[-1].split(" = ")[1])
+    assert value == pytest.approx((t[-1] - 1.05e-6) * 5e10 * 2e-6, rel=0.02)

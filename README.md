@@ -47,7 +47,38 @@ difference current of I_Bias/3, so g_m follows I_Bias.
 
 ## Results
 
-RESULTS-TABLE
+Every figure below comes from `make check`, which runs `signoff run signoff/powtri.toml` on the
+schematic netlists of all six blocks (kit transistors, junction areas and estimated wire loads) at
+the tt, ss and ff corners of the limits, with 30 fixed-seed mismatch samples at tt for duty and
+centre offset. No figure comes from an extracted layout or from the model, which are not built yet.
+The table is signoff's own `spec/table.md` of that run. The verdict of that run is SIGNOFF OPEN:
+every row that is not met stands in `signoff/pending` with its reason.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Frequency deviation from the best-fit line, I_Bias 0.5 to 4 uA (25 to 200 kHz), I_Control 1 and 2 uA | at most 3 |  | % |  |  |  | not measured |
+| Frequency drift at 100 kHz, -20 C and 85 C against 27 C | at least -15, at most 15 | -22.372 | % | ff | -22.372 | 17.898 | missed on the schematic |
+| Square-wave duty at 3 sigma mismatch, extracted core | at least 48.5, at most 51.5 |  | % |  |  |  | not measured |
+| Triangle centre offset in % of peak-to-peak at 3 sigma mismatch, before trim, extracted core | at least -3, at most 3 |  | % |  |  |  | not measured |
+| Frequency change from 1.62 V to 1.98 V | at most 2 |  | % |  |  |  | not measured |
+| Supply power at 1.8 V, 100 kHz, I_Control 2 uA, bench currents included | at most 80 | 86.623 | uW | tt | 86.623 | 86.623 | missed on the schematic |
+| Periods from enable, or from a supply ramp under enable, to steady oscillation | at most 3 | 12.507 |  | ff | 1.5107 | 12.507 | missed on the schematic |
+| Verilog-A model frequency against the transistors over the tuning range | at most 3 |  | % |  |  |  | not measured |
+| Frequency at I_Bias 2 uA, typical corner | at least 90, at most 110 | 96.433 | kHz | tt | 96.433 | 96.433 | met on the schematic |
+| Frequency at I_Bias 2 uA, every corner | at least 50, at most 200 | 89.286 | kHz | ss | 89.286 | 105.75 | met on the schematic |
+| Triangle peak-to-peak error against I_Control 2 uA, typical corner | at least -10, at most 10 | -0.9973 | % | tt | -0.9973 | -0.9973 | met on the schematic |
+| Triangle peak-to-peak error against I_Control 2 uA, every corner | at least -15, at most 15 | -2.6224 | % | ff | -2.6224 | -0.9973 | met on the schematic |
+| Reference current within 2% of final after a 100 us supply ramp or enable | at most 20 | 0.56697 | us | ss | 0 | 0.56697 | met on the schematic |
+| Phase margin of the reference loop | at least 45 | 87.292 | deg | tt | 87.292 | 90.09 | met on the schematic |
+| Phase margin of the transconductance trim loop, I_Bias 0.5 and 4 uA | at least 45 |  | deg |  |  |  | not measured |
+| Frequency deviation from the best-fit line, stretch | at most 1 |  | % |  |  |  | not measured (stretch) |
+| Frequency drift at 100 kHz, stretch | at least -8, at most 8 | -22.372 | % | ff | -22.372 | 17.898 | missed on the schematic (stretch) |
+
+The first cut meets its main function at every corner (96 kHz at tt against 90 to 110 kHz, and the
+amplitude within 2.7% everywhere) and the reference's start-up and stability rows. The trim loop
+has 67 to 72 degrees of margin at I_Bias 0.5 uA, but at 4 uA its trim current sits on its cap and
+the loop gain never crosses 0 dB, so that row has no value. Linearity, drift at ff, supply, start-up,
+power and the mismatch rows are not met yet; `signoff/pending` says why for each.
 
 ## Using it
 
