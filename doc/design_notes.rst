@@ -121,8 +121,9 @@ Catches alternate at high I_Bias
 Charge source off for 100 us after enable
    The charge source's gate line carries about 5 pF of series strings and only the 25 nA feed
    pulled it down from vdd, so for about 100 us only the sink worked and the capacitor stalled.
-   For about 7 us after en rises, a 4 uA diode of nearly the final V_GS now drags the line down,
-   and the line is within 30 mV of its final value 5 us after enable.
+   For about 14 us after en rises, a 4 uA diode of nearly the final V_GS now drags the line down.
+   In top-level runs at tt and ss the loop at I_Bias 2 and 4 uA then settles within 25 to 40 us
+   of enable, which is still more than three periods.
 
 Chatter after each edge at I_Bias 4 uA
    Switching the Schmitt trigger kicked vctrl by 6 mV and vbp by 4 mV through gate-drain
@@ -137,6 +138,14 @@ Trim current on its cap at I_Bias 4 uA
    to twelve units latched the trim loop at start-up with I_T near 30 uA, because one replica
    went into triode. The squarer output device is now 1.5 times wider and the cap is seven units,
    which gives 203 kHz at 4 uA with no chatter at tt and ff.
+
+Ringing of I_T at 4 uA and 1.98 V
+   At I_Bias 4 uA with a 1.98 V supply, each edge starts a ringing of about 1.3 us period in the
+   squarer's outputs: the it node swings 50 mV, the dummy node 4 mV, and itri_s by 1.2 uA, so the
+   trigger switches back once in every period. 2 pF on the squarer's mirror gate, on the dummy
+   node or on the centre follower, each tried alone and together, left it unchanged, so they are
+   not in the first cut. Not fixed; the ringing sits in the squarer's local loops, which have no
+   phase-margin bench yet.
 
 Kick too short at ss
    At ss and 1.62 V the 7 us kick ended with the source's gate line 0.45 V above its level, and
