@@ -16,9 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 bench:
 	@case " $(CASES) " in *" $(CASE) "*) ;; *) echo "make bench: unknown CASE '$(CASE)'; one of: $(CASES)" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make bench: unknown CORNER '$(CORNER)'; one of: $(CORNERS)" >&2; exit 2;; esac
-	signoff sim $(CONFIG) $(CASE) --corner $(CORNER) --at ibias=$(IBIAS),ictrl=$(ICTRL)$(if $(TEMP),$(comma)temp=$(TEMP))
-
-comma := ,
+	signoff sim $(CONFIG) $(CASE) --corner $(CORNER) --samples 0 --at ibias=$(IBIAS) --at ictrl=$(ICTRL)$(if $(TEMP), --at temp=$(TEMP))
 
 test:
 	python3 -m pytest -q tests
