@@ -147,6 +147,13 @@ Ringing of I_T at 4 uA and 1.98 V
    not in the first cut. Not fixed; the ringing sits in the squarer's local loops, which have no
    phase-margin bench yet.
 
+Offset trim made the trim loop unstable
+   A bipolar trim was tried: the squarer output doubled (96% to 131% of I_T at tt) and a fixed
+   3.5 uA taken back out of I_T, so the trim would cover both signs. At 0.5 uA the trim device then
+   ran at 3.5 uA instead of a few hundred nA, the loop gain rose by about 30 dB and the phase margin
+   went to -93 degrees, while at 4 uA the loop still saturated. It was not kept. A bipolar trim
+   needs its gain scaled with I_Bias.
+
 Kick too short at ss
    At ss and 1.62 V the 7 us kick ended with the source's gate line 0.45 V above its level, and
    the loop at 4 uA took 60 us to start. The kick now lasts about 14 us.
