@@ -89,8 +89,11 @@ Two commands do all the set-up:
 | `make bench CASE=tune IBIAS=2u ICTRL=2u CORNER=ss TEMP=-20` | one testbench at one corner through `signoff sim`; tune prints frequency, duty, p-p and centre offset. `make bench` alone runs tune at tt. CASE is one of tune, power, linearity, drift, supply, startup, biasstart, biasloop, gmloop; CORNER is tt, ss or ff. |
 | `make check` | the test command: pytest on the measurement package, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` |
 
-`make budget`, `make layout`, `make pex`, `make model` and `make datasheet` are not built yet. Each
-stops with a message and stands in `signoff/pending`.
+`make blocks CORNER=ss` runs the block benches of `benches/blocks/` (squarer transfer and trim loop,
+transconductor g_m from 0.3 to 21 uA, charge source and sink, gain-stage split, catch, Schmitt
+thresholds and delay under the real ramp, output copy) in plain ngspice at one corner and prints
+their figures. `make budget`, `make layout`, `make pex`, `make model` and `make datasheet` are not
+built yet. Each stops with a message and stands in `signoff/pending`.
 
 The project needs `signoff`, the sign-off command installed on the design machine, with ngspice 45
 and the sky130A kit under `$PDK_ROOT`. `signoff run` ends in one verdict line, and only SIGNOFF PASS
@@ -106,4 +109,4 @@ prints. Python 3 with numpy, scipy and pytest runs the measurements (`pip instal
 | `powtri/` | the measurement package: frequency, duty, p-p, centre, linearity, start-up, drift and supply from the vectors each bench writes |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases; `tests/cases/` holds synthetic waveforms written by `tests/cases/make_cases.py` |
-| `doc/` | design review and design notes |
+| `doc/` | the design and its block conventions, the design review and the design notes |
