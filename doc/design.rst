@@ -14,7 +14,8 @@ With K = 12, N = 80 and C = 20 pF the loop runs at
 so the frequency follows g_m of the transconductor. The squarer block sets I_T so that
 g_m = I_Bias/(3·ΔV_ref). The plan's ΔV_ref of 25 mV gives 26.7 uS and 100 kHz at I_Bias = 2 uA on
 paper, but the gain stage, the Schmitt delay and the charge-current ratio together take about 13%
-off, so the string is cut to 22.1 mV, which puts the loop at 96 kHz to 98 kHz at tt. The capacitor
+off, so the string is cut to 22.1 mV, which puts the loop at 96.4 kHz at tt on the schematic
+(``make check``). The capacitor
 swings I_Control/(K·g_m), about 6 mV at 100 kHz, around the point where the transconductor carries
 I_T.
 

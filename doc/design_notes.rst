@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while designing the first cut, with its cause and the fix.
-They are kept so that the next change does not meet them again.
+They are kept so that the next change does not meet them again. The figures come from the block
+benches in ``benches/blocks`` or from transients of the whole schematic at the named corner and
+I_Bias, which ``make bench CASE=tune IBIAS=4u CORNER=tt`` and its siblings reproduce; none comes
+from an extracted layout or a model.
 
 Kit and tools
 -------------

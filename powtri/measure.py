@@ -11,6 +11,10 @@ class WaveformError(ValueError):
     """A waveform too short, or too malformed, to measure."""
 
 
+class NotSteadyError(WaveformError):
+    """A well-formed run in which the oscillation never becomes steady."""
+
+
 def _check(t, *signals):
     t = np.asarray(t, dtype=float)
     if t.ndim != 1 or t.size < 16:
@@ -138,12 +142,12 @@ def startup_periods(t, sq, tri, start, period_tol=0.01, pp_tol=0.02, final_perio
     """Periods from start until every later period and p-p stay within tolerance of the final ones."""
     t, sq, tri = _check(t, sq, tri)
     if np.max(sq) - np.min(sq) < 0.2:
-        raise WaveformError("square wave does not toggle")
+        raise NotSteadyError("square wave does not toggle")
     level = 0.5 * (np.max(sq) + np.min(sq))
     rise = crossings(t, sq, level, rising=True)
     rise = rise[rise > start]
     if rise.size < final_periods + 3:
-        raise WaveformError(f"need {final_periods + 3} periods after start, found {max(rise.size - 1, 0)}")
+        raise NotSteadyError(f"need {final_periods + 3} periods after start, found {max(rise.size - 1, 0)}")
     periods = np.diff(rise)
     swings = np.array([np.ptp(tri[(t >= a) & (t <= b)]) for a, b in zip(rise[:-1], rise[1:])])
     final_period = float(np.mean(periods[-final_periods:]))
@@ -151,7 +155,7 @@ def startup_periods(t, sq, tri, start, period_tol=0.01, pp_tol=0.02, final_perio
     good = (np.abs(periods / final_period - 1) <= period_tol) & (np.abs(swings / final_swing - 1) <= pp_tol)
     bad = np.nonzero(~good)[0]
     if bad.size and bad[-1] >= periods.size - final_periods:
-        raise WaveformError("oscillation is not steady by the end of the run")
+        raise NotSteadyError("oscillation is not steady by the end of the run")
     first_steady = 0 if bad.size == 0 else bad[-1] + 1
     return float((rise[first_steady] - start) / final_period)
 

@@ -153,7 +153,7 @@ def post_startup(run_dir):
         name = os.path.basename(path)
         try:
             periods = measure.startup_periods(t, vectors["v(sq)"], vectors["i(vmeas_tri)"], start)
-        except measure.WaveformError as error:
+        except measure.NotSteadyError as error:
             # a case that never settles still fails its row: report the run length as a lower bound
             bound = (t[-1] - start) * _nominal_frequency(vectors)
             print(f"# {name}: {error}; the figure is the run length, a lower bound")

@@ -141,3 +141,11 @@ def test_startup_that_never_settles_reports_the_run_length(tmp_path, capsys):
     assert "lower bound" in out
     value = float(out.strip().splitlines()[-1].split(" = ")[1])
     assert value == pytest.approx((t[-1] - 1.05e-6) * 5e10 * 2e-6, rel=0.02)
+
+
+def test_truncated_startup_fails(tmp_path):
+    source = os.path.join(CASES, "startup_slow", "startup_1_en.dat")
+    lines = open(source).read().splitlines()
+    (tmp_path / "startup_1.dat").write_text("\n".join(lines[:12]) + "\n")
+    with pytest.raises(post.DataError):
+        post.post_startup(str(tmp_path))
