@@ -36,7 +36,8 @@ circuit simulation.
        node, t_s is 50 to 400 ns, which bends linearity by 1.4% to 5.1% with γ = 4.
      - blocks linearity
      - Common-gate input that never cuts off, hysteresis switched on the load side and a
-       clamped decision node. t_s is 34 ns at tt and 45 ns at ss at 0.8 nA/ns, against 30 ns.
+       clamped decision node. t_s is 34 ns at tt and 45 ns at ss at 0.8 nA/ns, against 30 ns
+       (schematic, ``make blocks``, bench ``schmitt_delay``).
      - block bench ``schmitt_delay`` at tt, ss and ff; ``linearity`` at I_Control 1 uA
    * - 3
      - A gain stage sized only for the centre budget lags the Schmitt input by 0.32 us,
@@ -124,7 +125,8 @@ They were checked against the first-cut circuit as noted.
    * - 3
      - Gain-stage outputs sized for the centre budget are too slow for the linearity budget.
      - conflict between two budgets
-     - Holds. The split units are small for speed (20 ns), and their mismatch is about 6% of
+     - Holds. The split units are small for speed (18 ns in ``integrator_split``, schematic), and
+       their mismatch (20 seeds at tt, schematic, a scratch run not in the repository) is about 6% of
        I_Control at one sigma. Not fixed in the first cut; a class-AB or swapped split is the
        next step.
      - block bench ``integrator_split``; ``centre`` and ``linearity`` rows
