@@ -7,11 +7,11 @@ IBIAS ?= 2u
 ICTRL ?= 2u
 TEMP ?=
 
-CASES := tune power linearity drift supply startup biasstart biasloop gmloop
+CASES := tune power linearity linearity_mc drift supply startup biasstart biasloop gmloop
 CORNERS := tt ss ff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: bench check test signoff blocks budget layout pex model datasheet clean
+.PHONY: bench check test signoff blocks crossings budget layout pex model datasheet clean
 
 bench:
 	@case " $(CASES) " in *" $(CASE) "*) ;; *) echo "make bench: unknown CASE '$(CASE)'; one of: $(CASES)" >&2; exit 2;; esac
@@ -38,16 +38,23 @@ budget layout pex model datasheet:
 clean:
 	rm -rf build
 
-# block benches, plain ngspice at one corner; each prints its own figures
-BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
+# block benches through signoff at one corner; each prints its own figures
+BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 blocks:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make blocks: unknown CORNER '$(CORNER)'; one of: $(CORNERS)" >&2; exit 2;; esac
-	@mkdir -p build/blocks/$(CORNER)
-	@for deck in $(BLOCK_BENCHES); do \
-	  name=$$(basename $$deck .sp); \
-	  if [ $(CORNER) != tt ] && grep -q 'sky130.lib.spice tt_mm' $$deck; then echo "== $$name: mismatch bench, run at tt only"; continue; fi; \
-	  benches/blocks/corner.sh $(CORNER) < $$deck > build/blocks/$(CORNER)/$$name.sp; \
-	  ngspice -b build/blocks/$(CORNER)/$$name.sp > build/blocks/$(CORNER)/$$name.log 2>&1 || { echo "$$name: ngspice failed, see build/blocks/$(CORNER)/$$name.log"; exit 1; }; \
-	  echo "== $$name ($(CORNER))"; grep -E '^[a-z_0-9.]+ += +[-+0-9.eE]+ *$$' build/blocks/$(CORNER)/$$name.log; \
-	done
+	@status=0; for name in $(BLOCK_BENCHES); do \
+	  echo "== $$name ($(CORNER))"; \
+	  signoff sim $(CONFIG) $$name --corner $(CORNER) --samples 0 || status=1; \
+	done; exit $$status
+
+# crossings of the specification's ranges, outside sign-off; results go to doc/crossings.rst by hand
+CROSSINGS := ss_hot_high ss_cold_low ff_hot_low_supply
+CROSSING_BENCHES := linearity supply startup $(BLOCK_BENCHES)
+
+crossings:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for name in $(CROSSING_BENCHES); do \
+	  echo "== $$name ($$corner)"; \
+	  signoff sim benches/crossings.toml $$name --corner $$corner --samples 0 2>&1 | tee build/crossings/$$name.$$corner.log; \
+	done; done

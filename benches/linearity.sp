@@ -1,4 +1,4 @@
-powtri linearity: I_Bias from 0.5 to 4 uA at I_Control 1 and 2 uA
+powtri linearity: five points over 8:1 from the I_Bias for 25 kHz, at I_Control 1 and 2 uA
 .param vdd=1.8
 vsup vdd 0 {vdd}
 ven enin 0 pwl(0 0 1u 0 1.001u {vdd})
@@ -8,17 +8,35 @@ ven enin 0 pwl(0 0 1u 0 1.001u {vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* I_Bias for 25 kHz at this corner, two proportional steps from 0.5 uA
+set ib = 0.5e-6
+let count = 0
+while count < 2
+  alterparam ibias = $ib
+  alterparam ictrl = 2u
+  reset
+  save v(sq)
+  tran 100n 500u 0 100n
+  meas tran first when v(sq)=0.9 rise=1 td=120u
+  meas tran last when v(sq)=0.9 rise=5 td=120u
+  let next = $ib*25e3*(last - first)/4
+  set ib = "$&next"
+  let count = count + 1
+end
+echo "# I_Bias for 25 kHz: $ib"
+
 let control = 0
 foreach ic 1u 2u
   let control = control + 1
   let point = 0
-  foreach ib 0.5u 1u 2u 3u 4u
+  foreach scale 1 2 4 6 8
     let point = point + 1
+    let bias = $ib*$scale
     alterparam ictrl = $ic
-    alterparam ibias = $ib
+    alterparam ibias = $&bias
     reset
-    * about twelve periods at the nominal 50 kHz/uA
-    let stop = 15/(5e10*$ib)
+    let stop = 20e-6 + 12/(25e3*$scale)
     let step = stop/4000
     save v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
     tran $&step $&stop 0 $&step

@@ -1,4 +1,4 @@
-powtri start-up: en rising, a supply ramp under en, en low for 2 us, late I_Bias
+powtri start-up: en rising at 25, 100 and 200 kHz, a supply ramp under en, en low for 2 us, late I_Bias
 .param vdd=1.8
 .param vstart=1 tramp=1n ten=1u toff=1 ton=2
 vsup vdd 0 pwl(0 {vstart*vdd} {tramp} {vdd})
@@ -10,7 +10,24 @@ ben enin 0 v = v(vdd)*max(0, min(1, (time-{ten})/1n))*(1 - max(0, min(1, (time-{
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* cases: en at 0.5, 2 and 4 uA; 4 uA at I_Control 1 uA; supply ramp under en; en low for 2 us; I_Bias 5 us after en
+
+* I_Bias for 100 kHz at this corner, two proportional steps from 2 uA
+set ib = 2e-6
+let count = 0
+while count < 2
+  alterparam ibias = $ib
+  reset
+  save v(sq)
+  tran 50n 160u 0 50n
+  meas tran first when v(sq)=0.9 rise=1 td=40u
+  meas tran last when v(sq)=0.9 rise=5 td=40u
+  let next = $ib*100e3*(last - first)/4
+  set ib = "$&next"
+  let count = count + 1
+end
+echo "# I_Bias for 100 kHz: $ib"
+
+* cases: en at 25, 100 and 200 kHz; 200 kHz at I_Control 1 uA; supply ramp under en; en low for 2 us; I_Bias 5 us after en
 foreach kind 1 2 3 4 5 6 7
   alterparam vstart = 1
   alterparam tramp = 1n
@@ -19,41 +36,38 @@ foreach kind 1 2 3 4 5 6 7
   alterparam ton = 2
   alterparam ictrl = 2u
   alterparam tbias = 0
+  let scale = 1
+  let stop = 101u
   if $kind = 1
-    alterparam ibias = 0.5u
-    let stop = 401u
-  end
-  if $kind = 2
-    alterparam ibias = 2u
-    let stop = 121u
+    let scale = 0.25
+    let stop = 361u
   end
   if $kind = 3
-    alterparam ibias = 4u
+    let scale = 2
     let stop = 61u
   end
   if $kind = 4
-    alterparam ibias = 4u
+    let scale = 2
     alterparam ictrl = 1u
     let stop = 61u
   end
   if $kind = 5
-    alterparam ibias = 2u
     alterparam vstart = 0
     alterparam tramp = 100u
     alterparam ten = 0
     let stop = 200u
   end
   if $kind = 6
-    alterparam ibias = 2u
     alterparam toff = 60u
     alterparam ton = 62u
     let stop = 162u
   end
   if $kind = 7
-    alterparam ibias = 2u
     alterparam tbias = 6u
-    let stop = 126u
+    let stop = 106u
   end
+  let bias = $ib*scale
+  alterparam ibias = $&bias
   reset
   let step = stop/5000
   save v(sq) v(en) v(vdd) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)

@@ -1,108 +1,258 @@
-* powtri squarer and g_m trim loop
-.subckt powtri_squarer vdd vss en ibias ia dvref vbp vcp it itc trim_out trim_in
+* powtri squarer, replica pair and g_m trim loop
+.subckt powtri_squarer vdd vss en up ibias ia dvref vbp vcp tail ref dummy trim_out trim_in
 
 * enable
-xinv_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Gates at L = 0.5 um, since a minimum-length pfet leaks 37 nA at ff and 85 C.
+xenable_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xenable_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bias input
-xref1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; six units, each carries I_Bias/6
-xref2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref3 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref4 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref5 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref6 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref_pass ibias en gbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gate line switch, no dc current
-xref_off gbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* chopper phases
+xphase_bp upb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xphase_bn upb up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xphase_dp upd upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xphase_dn upd upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* squarer feed
-xfeed_n feed gbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfeed_p1 feed feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfeed_p2 top feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfeed_p3 casn feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas_d casn casn cas_s vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xcas_u cas_s cas_s vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit diode, so the cascoded I_Bias/6 copy sees the Vds of the input
-xfeed_off feed en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ibias input
+* 24 units, so one unit is the I_Bias/24 reference of the trim loop
+* The low-Vt diode on top gives the reference copy's cascode its gate, so the copy sits at the input's V_DS.
+xib_cascode ibias ibias ibmid vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xib1 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib2 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib3 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib4 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib5 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib6 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib7 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib8 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib9 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib10 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib11 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib12 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib13 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib14 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib15 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib16 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib17 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib18 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib19 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib20 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib21 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib22 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib23 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib24 ibmid ibmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ibias gate line
+* The pin keeps its diode while en is low, since the source that feeds it has no other path.
+xibgate_n ibmid en ibgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xibgate_p ibmid enb ibgate vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xibgate_off ibgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* trim reference, I_Bias/24
+xbias_ref ref_mid ibgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias_ref_cascode inject ibias ref_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* squarer feed, I_Bias/4
+xfeed1 feed ibgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfeed2 feed ibgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfeed3 feed ibgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfeed4 feed ibgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfeed5 feed ibgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfeed6 feed ibgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfeed_diode feed feed vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfeed_copy stack feed vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfeed_off feed en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* linear term, fixed part
+xlin_fixed1 sum ibgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlin_fixed2 sum ibgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlin_fixed3 sum ibgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* linear term, steered part
+xlin_steer1 steer ibgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlin_steer2 steer ibgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlin_steer3 steer ibgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlin_steer4 steer ibgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlin_steer5 steer ibgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ia input
+xia1 ia ia vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xia2 ia ia vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xia3 ia ia vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xia4 ia ia vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xia_follow square ia vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xia_feed follow_feed ia vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* follower supply, I_a/2
+* The follower draws its drain current from a copy of I_a, so the square term stays off until ia is up.
+* From vdd it drove 13 uA of feed-forward while the reference was still starting.
+xfollow_diode follow_feed follow_feed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfollow_copy1 follow follow_feed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfollow_copy2 follow follow_feed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfollow_off follow_feed en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * translinear loop
-* sq2 and sq3 have bulk on source to keep the loop exponent at 1, so the drawn block needs an isolated p-well in deep n-well.
-xsq1 stack stack vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.6 ps=56.6 ; wide for weak inversion at 0.7 uA
-xsq2 top top stack stack sky130_fd_pr__nfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.6 ps=56.6
-xsq3 vdd top square square sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xsq4 sum square vss vss sky130_fd_pr__nfet_01v8_lvt w=37 l=1 ad=10.73 as=10.73 pd=74.58 ps=74.58 ; I_sq/4, kept under I_T/4 at every corner
-xia1 ia ia vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xia2 ia ia vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xia3 square ia vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; I_a/2 for the follower
+* stack and follow have bulk on source, which the layout gives an isolated p-well in deep n-well.
+* Wide devices keep the loop in weak inversion up to I_Bias 5.5 uA.
+xsq_base base base vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xsq_stack stack stack base base sky130_fd_pr__nfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xsq_follow follow stack square square sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsq_fixed sum square vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
+xsq_steer steer square vss vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=1 ad=6.53 as=6.53 pd=45.58 ps=45.58
+xsq_off square enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* I_T mirror
-xsum_p sum_d sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit carries I_T/4
-xsum_c sum vcp sum_d vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; low-Vt cascode, vcp leaves no room for pfet_01v8
-xsum_off sum en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xit_p1 it_d sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xit_p2 it_d sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xit_p3 it_d sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xit_p4 it_d sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xit_c it vcp it_d vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6
-xitc_p1 itc_d sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xitc_p2 itc_d sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xitc_p3 itc_d sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xitc_p4 itc_d sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xitc_c itc vcp itc_d vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6
-xmid_p1 mid_d sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmid_p2 mid_d sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmid_c mid vcp mid_d vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
+* trim pair
+* It steers the steered part between the sum and vdd, so I_T runs from 0.6 to 1.6 times the feed-forward.
+xtrim_dump vdd trim_in steer vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrim_keep sum nhigh steer vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* trim current
-xtrim_supply trim_supply enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrim_lim1 trim_s vbp trim_supply vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; seven 1 uA units cap the trim, so the replicas never reach triode
-xtrim_lim2 trim_s vbp trim_supply vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrim_lim3 trim_s vbp trim_supply vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrim_lim4 trim_s vbp trim_supply vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrim_lim5 trim_s vbp trim_supply vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrim_lim6 trim_s vbp trim_supply vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrim_lim7 trim_s vbp trim_supply vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrim_p trim_n trim_in trim_s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low Vt keeps trim_out high enough for rep_b
-xtrim_n1 trim_n trim_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim_n_off trim_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim_n2 sum trim_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; adds I_trim/4 to the sum
+* summing mirror, unit I_T/8
+* No cascode on the diode, so the line holds its level while vcp is still at vdd during start-up.
+* Its ratio error is common to every copy and lies inside the trim loop.
+xsum_m1 sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsum_m2 sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsum_off sum en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* reference string
-xres1 dvref res_a vss sky130_fd_pr__res_high_po w=1 l=15.8
-xres2 res_a centre vss sky130_fd_pr__res_high_po w=1 l=15.8
-xres3 centre res_b vss sky130_fd_pr__res_high_po w=1 l=15.8
-xres4 res_b low vss sky130_fd_pr__res_high_po w=1 l=15.8
-xlow_off low enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail line feed, I_T/4
+xtf_m1 tf_x1 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtf_c1 tailgate vcp tf_x1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtf_m2 tf_x2 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtf_c2 tailgate vcp tf_x2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* centre follower
-xmid mid centre vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; replica at I_T/2 sets the centre
-xfollow vss mid low low sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; sinks dvref, holds the centre with no load on mid
-xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, the follower loop rings without it
+* ref and dummy copies, I_T/8 each
+xref_m ref_x sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref_c ref vcp ref_x vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdummy_m dummy_x sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdummy_c dummy vcp dummy_x vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* replica pair
-* Half-size replicas, so the pair is held at I_Bias/6.
-xrep_a rep_d dvref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xrep_b trim_out low vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xrep_p1 rep_s1 rep_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6 ; low Vt leaves rep_a out of triode at 10 uA
-xrep_c1 rep_d vcp rep_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xrep_p2 rep_s2 rep_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xrep_c2 trim_out vcp rep_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 ; cascodes match the Vds, 1% error here is 5% of I_Bias/6
-xrep_ref ref_d gbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; I_Bias/6
-xrep_cas trim_out casn ref_d vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* trim_out starts at vss, so the trim begins at its cap and pulls the mirror gate down within 1 us.
-xtrim_off trim_out enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xctrim trim_out vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF dominant pole of the trim loop
+* centre copy, I_T/8
+xcentre_m centre_x sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcentre_c centre vcp centre_x vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* tail sink
+* Long units, so the replica tail keeps the 1:4 ratio at the V_DS that the stand-in gives both.
+xtail_diode tailgate tailgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail1 tail tailgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail2 tail tailgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail3 tail tailgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail4 tail tailgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail_replica rtail tailgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail_off tailgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* centre stack, the same stack as the integrator's ref replica
+xcentre centre centre foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfoot foot foot vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; stands for the tail's V_DS
+
+* dV_ref string
+* A quarter of dvref flows through it, so the mismatch of its source and sink moves the centre by a few mV only.
+xdv_cascode dvref dvref dvmid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdv1 dvmid dvmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdv2 dvmid dvmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdv3 dvmid dvmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdv4 dvmid dvmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The sink is cascoded, since its drain follows the centre by 0.4 V over the range and moved dV_ref by 1%.
+xdv_sink low_x dvmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdv_sink_cascode low dvref low_x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdv_feed dvp_x dvmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdv_feed_cascode dvp dvref dvp_x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdvp_diode dvp dvp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdvp_copy high dvp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, since its drain follows the centre
+xdvp_off dvp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xstring_high high centre vss sky130_fd_pr__res_high_po w=0.35 l=24
+xstring_low centre low vss sky130_fd_pr__res_high_po w=0.35 l=24
+
+* replica input chopper
+* Low-Vt switches, since these nodes sit between 0.7 and 1.4 V, where a pfet_01v8 at ss and 1.62 V does not conduct.
+* L = 1 um keeps their leakage at 85 C from loading the integrator node.
+xin_ah_n gate_a upd high vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin_ah_p gate_a upb high vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin_al_n gate_a upb low vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin_al_p gate_a upd low vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin_bl_n gate_b upd low vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin_bl_p gate_b upb low vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin_bh_n gate_b upb high vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin_bh_p gate_b upd high vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* replica pair, one pair unit each side
+xrep_a drain_a gate_a rtail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_b drain_b gate_b rtail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* replica loads
+* One diode a side. W/L 2 keeps the drains 0.8 V over vss at ss, 1.62 V and I_Bias 5.5 uA, so both units stay saturated.
+xdiode_a drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdiode_b drain_b drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdiode_a_off drain_a en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdiode_b_off drain_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* I_Bias/24 into the low side
+* The trim reference joins the side with the lower gate, so both diodes carry one current at balance.
+* Transmission gates, since the drains sit anywhere from 0.65 V (ss) to 1.7 V (ff).
+xinject_a_n drain_a upb inject vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinject_a_p drain_a upd inject vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinject_b_n drain_b upd inject vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinject_b_p drain_b upb inject vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* diode copies
+xcopy_a copy_xa drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcopy_ca top_a vcp copy_xa vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; wide, so the copy keeps 0.3 V of V_SD on vcp at ss and 5.5 uA
+xcopy_b copy_xb drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcopy_cb top_b vcp copy_xb vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* comparing mirror
+* Stacked diodes put the diode side near 2 V_GS, where the trim pair's gates want it.
+xlow_a mid_a nlow vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhigh_a top_a nhigh mid_a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlow_b mid_b nlow vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhigh_b top_b nhigh mid_b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlow_off nlow enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhigh_off nhigh enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* mirror chopper
+* With up high side b is the diode and side a feeds the trim integrator.
+xlow_b_sw mid_b upd nlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlow_a_sw mid_a upb nlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhigh_b_n top_b upd nhigh vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhigh_b_p top_b upb nhigh vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhigh_a_n top_a upb nhigh vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhigh_a_p top_a upd nhigh vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xout_a_n top_a upd trim_out vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xout_a_p top_a upb trim_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xout_b_n top_b upb trim_out vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xout_b_p top_b upd trim_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* trim integrator
+* The capacitor hangs on nhigh, the trim pair's reference, so shorting it while en is low
+* starts the trim at mid-share (1.1 times the feed-forward).
+xcint trim_out nhigh sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xtrim_rest trim_out enb nhigh vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads
+cw_ibgate ibgate vss 15f
+cw_square square vss 5f
+cw_follow follow vss 3f
+cw_stack stack vss 3f
 cw_sum sum vss 15f
-cw_gbias gbias vss 15f
-cw_top top vss 3f
-cw_square square vss 3f
-cw_mid mid vss 3f
-cw_low low vss 5f
-cw_dvref dvref vss 5f
+cw_steer steer vss 5f
+cw_tailgate tailgate vss 15f
+cw_tail tail vss 10f
+cw_rtail rtail vss 3f
 cw_centre centre vss 3f
-cw_rep_d rep_d vss 5f
+cw_high high vss 3f
+cw_low low vss 3f
+cw_dvmid dvmid vss 3f
+cw_gate_a gate_a vss 3f
+cw_gate_b gate_b vss 3f
+cw_drain_a drain_a vss 3f
+cw_drain_b drain_b vss 3f
+cw_inject inject vss 3f
+cw_top_a top_a vss 3f
+cw_top_b top_b vss 3f
+cw_nlow nlow vss 3f
+cw_nhigh nhigh vss 5f
+cw_ibmid ibmid vss 5f
 cw_trim_out trim_out vss 5f
-cw_trim_n trim_n vss 3f
-
-.ends
+cw_trim_in trim_in vss 3f
+cw_ref ref vss 10f
+cw_dummy dummy vss 10f
+cw_upd upd vss 5f
+cw_upb upb vss 5f
+.ends powtri_squarer

@@ -215,10 +215,15 @@ def post_biasstart(run_dir):
         _print("start_us", (settle - start) * 1e6)
 
 
+def post_linearity_mc(run_dir):
+    post_linearity(run_dir, expected=5)
+
+
 BENCHES = {
     "tune": post_tune,
     "power": post_power,
     "linearity": post_linearity,
+    "linearity_mc": post_linearity_mc,
     "drift": post_drift,
     "supply": post_supply,
     "startup": post_startup,

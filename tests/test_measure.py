@@ -149,3 +149,30 @@ def test_truncated_startup_fails(tmp_path):
     (tmp_path / "startup_1.dat").write_text("\n".join(lines[:12]) + "\n")
     with pytest.raises(post.DataError):
         post.post_startup(str(tmp_path))
+
+
+def write_point(path, bias, freq):
+    t = np.linspace(0, 12 / freq, 4801)
+    phase = np.mod(t * freq, 1.0)
+    sq = np.where(phase < 0.5, 1.8, 0.0)
+    tri = np.where(phase < 0.5, 1e-6 + 4e-6 * phase, 3e-6 - 4e-6 * (phase - 0.5))
+    names = "time v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)"
+    rows = np.column_stack([t, sq, tri, np.full_like(t, 2e-6), np.full_like(t, bias)])
+    np.savetxt(path, rows, header=names, comments="")
+
+
+def test_linearity_mc_reads_five_points(tmp_path, capsys):
+    bias = np.array([0.5, 1, 2, 3, 4]) * 1e-6
+    freq = 50e9 * bias
+    freq[0] *= 1.04
+    for point, (ib, f) in enumerate(zip(bias, freq), start=1):
+        write_point(tmp_path / f"linearity_c1_b{point}.dat", ib, f)
+    values = figures(capsys, post.post_linearity_mc, str(tmp_path))
+    assert values["linearity_pct"] == [pytest.approx(1.876, abs=0.02)]
+
+
+def test_linearity_mc_fails_on_a_missing_point(tmp_path):
+    for point, ib in enumerate([0.5e-6, 1e-6, 2e-6, 3e-6], start=1):
+        write_point(tmp_path / f"linearity_c1_b{point}.dat", ib, 50e9 * ib)
+    with pytest.raises(post.DataError):
+        post.post_linearity_mc(str(tmp_path))

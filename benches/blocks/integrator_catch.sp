@@ -1,138 +1,122 @@
-* integrator catch from a discharged and a full capacitor, closed through a Schmitt stand-in
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include circuits/powtri_integrator.spice
+integrator catch from an empty or overcharged capacitor
+.include circuits/powtri.spice
+.param vdd=1.8 ictrl=2u itail=3u
 
-.param vdd=1.8 ictrl=2u itail=3.1u vstart=0
-
-* supplies
-vdd vdd 0 {vdd}
-vddi vddi 0 {vdd}
-
-* bias stand-ins
-ictrl vdd vctrl {ictrl}
-rctrl vdd vctrl 1g
-xd0 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd3 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd4 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd5 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd6 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd7 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ibn vdd vbn 1u
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibp vbp 0 1u
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vcn vcn_source 0 0.95
-rcn vcn_source vcn 10k
-vcp vcp_source 0 {vdd-0.95}
-rcp vcp_source vcp 10k
-
-* squarer stand-ins
-iit vdd it {itail}
-rit vdd it 1g
-iitc vdd itc {itail}
-ritc vdd itc 1g
-
-* loads
-vls schmitt_in 0 0.9
-rls schmitt_in itri_s 1k
-cls itri_s 0 30f
-vlo output_in 0 1.0
-rlo output_in itri_o 1k
-clo itri_o 0 30f
-
-* controls
-ven en_source 0 {vdd}
+* supplies and enable, en rises at 1 us
+vsupply vdd 0 {vdd}
+vsupply_i vddi 0 {vdd}
+ven en_source 0 pwl(0 0 1u 0 1.001u {vdd})
 ren en_source en 1k
 
-* Schmitt stand-in: bistable on itri_s (sense in V/uA) with thresholds at +-ictrl/2, 10 ns lag
-hsense sense 0 vls 1meg
-.param half={vdd/2} sgain={2/(ictrl*1e6)}
-bstate state_target 0 v = {half} + {half}*tanh(40*((v(state) - {half})/{half} + v(sense)*{sgain}))
-rstate state_target state 1k
-cstate state 0 10p
-eup up_source 0 state 0 1
+* bias block, fed from a bench ictrl
+iictrl vdd ictrl {ictrl}
+rictrl vdd ictrl 1g
+cictrl vdd ictrl 0.2p
+xbias vdd 0 en ictrl ia dvref vctrl vbn vbp vcn vcp refloop refloop powtri_bias
+xia ia ia 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdv dvref 0 0 sky130_fd_pr__res_high_po w=1 l=60
+
+* squarer stand-in: tail sink and I_T/8 into ref and dummy
+itail vdd tail_ref dc {itail}
+rtail vdd tail_ref 1g
+ctail vdd tail_ref 0.2p
+xtail_ref tail_ref tail_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail tail tail_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+iref vdd ref dc {itail/8}
+rref vdd ref 1g
+cref vdd ref 0.2p
+idummy vdd dummy dc {itail/8}
+rdummy vdd dummy 1g
+cdummy vdd dummy 0.2p
+
+* up held
+vup up_source 0 dc {vdd}
 rup up_source up 1k
 
-* timing capacitor
-xc0 cap 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc1 cap 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc2 cap 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc3 cap 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-.ic v(cap)={vstart}
+* capacitor, forced to vforce until 1.2 us
+vsense cap cap_top 0
+xcapacitor cap_top 0 powtri_capacitor
+sforce cap_top force force_control 0 force
+vforce_control force_control 0 pwl(0 1 1.2u 1 1.201u 0)
+vforce force 0 dc 0
+.model force sw(vt=0.5 vh=0.1 ron=1k roff=1e15)
 
-xintegrator vddi 0 en up vctrl it itc vbn vbp vcn vcp cap itri_s itri_o powtri_integrator
+* outputs held at 0.9 V
+vs itri_s 0 0.9
+vo itri_o 0 0.9
+
+xintegrator vddi 0 en up vctrl tail ref dummy vbn vbp vcn vcp cap itri_s itri_o powtri_integrator
 
 .control
 set num_threads=1
-foreach case 1 2 3 4
-  if $case eq 3
-    alterparam ictrl = 1u
-    alterparam itail = 14u
+save all @m.xintegrator.xlow_drive1.msky130_fd_pr__pfet_01v8[id] @m.xintegrator.xhigh_drive1.msky130_fd_pr__nfet_01v8[id]
+op
+let ictl = @iictrl[dc]
+set ictls = $&ictl
+set vdds = $&v(vdd)
+
+* from vss with up high, at the tail for 25, 100 and 200 kHz
+foreach khz 25 100 200
+  let it = 0.6u
+  if $khz = 100
+    let it = 3u
   end
-  if $case eq 1
-    alterparam vstart = 0
-    set tag = ""
+  if $khz = 200
+    let it = 9u
   end
-  if $case eq 2
-    alterparam vstart = 1.8
-    set tag = "_full"
-  end
-  if $case eq 3
-    alterparam vstart = 0
-    set tag = "_4u"
-  end
-  if $case eq 4
-    alterparam vstart = 1.8
-    set tag = "_4u_full"
-  end
-  reset
-  save cap vls#branch up
-  tran 5n 16u
-  let itri = -vls#branch
-  let limit = 2u
-  if $case > 2
-    let limit = 1u
-  end
-  let itri_rel = itri/limit
-  if $case eq 1
-    meas tran release when itri_rel=-1 rise=1
-  end
-  if $case eq 3
-    meas tran release when itri_rel=-1 rise=1
-  end
-  if $case eq 2
-    meas tran release when itri_rel=1 fall=1
-  end
-  if $case eq 4
-    meas tran release when itri_rel=1 fall=1
-  end
-  if release > 0
-    let release_us = release*1e6
-    echo "release_us$tag = $&release_us"
-    let settle = release + 0.5u
-    let abs_rel = abs(itri_rel)
-    let peak_rel = 0
-    meas tran peak_rel max abs_rel from=$&settle to=16u
-    if peak_rel > 0
-      let peak_pct = peak_rel*100
-      let recatch = 0
-      if peak_rel > 1
-        let recatch = 1
-      end
-      echo "peak_pct$tag = $&peak_pct"
-      echo "recatch$tag = $&recatch"
-    end
-    let edge1 = 0
-    let edge2 = 0
-    meas tran edge1 when up=0.9 rise=1 from=$&settle
-    meas tran edge2 when up=0.9 rise=2 from=$&settle
-    if edge2 > edge1
-      let period_us = (edge2 - edge1)*1e6
-      echo "period_us$tag = $&period_us"
-    end
-  end
+  let it8 = it/8
+  alter itail dc = $&it
+  alter iref dc = $&it8
+  alter idummy dc = $&it8
+  tran 5n 40u
+  let ts = -i(vs)
+  let edge = -0.6*$ictls
+  meas tran tin when ts=edge rise=1
+  let catch_us = tin*1e6 - 1
+  echo "catch_us_$khz = $&catch_us"
+  let catch = -24*@m.xintegrator.xlow_drive1.msky130_fd_pr__pfet_01v8[id] - 4*@m.xintegrator.xhigh_drive1.msky130_fd_pr__nfet_01v8[id]
+  meas tran tmid when ts=0 rise=1
+  meas tran catch_mid find catch at=tmid
+  let catch_na = catch_mid*1e9
+  echo "catch_na_$khz = $&catch_na"
 end
+
+* held against the lower catch: up low from vss, 100 kHz tail
+alter itail dc = 3u
+alter iref dc = 0.375u
+alter idummy dc = 0.375u
+alter vup dc = 0
+tran 5n 60u
+let ts = -i(vs)
+meas tran low_final avg ts from=50u to=60u
+meas tran low_peak max ts from=2u to=60u
+let overshoot_low_pct = 100*(low_peak - low_final)/$ictls
+let held_low_pct = 100*low_final/$ictls
+echo "held_low_pct = $&held_low_pct"
+echo "overshoot_low_pct = $&overshoot_low_pct"
+meas tran cap_final avg v(cap) from=50u to=60u
+meas tran cap_peak max v(cap) from=2u to=60u
+let cap_overshoot_mv = 1000*(cap_peak - cap_final)
+echo "cap_overshoot_low_mv = $&cap_overshoot_mv"
+
+* from 1.5 V with up low, into the window from above
+alter vforce dc = 1.5
+tran 5n 40u
+let ts = -i(vs)
+let edge = 0.6*$ictls
+meas tran tin when ts=edge fall=1
+let catch_above_us = tin*1e6 - 1.2
+echo "catch_above_us = $&catch_above_us"
+
+* held against the upper catch: up high from 1.5 V
+alter vup dc = $vdds
+tran 5n 60u
+let ts = -i(vs)
+meas tran high_final avg ts from=50u to=60u
+meas tran high_low min ts from=3u to=60u
+let overshoot_high_pct = 100*(high_final - high_low)/$ictls
+let held_high_pct = 100*high_final/$ictls
+echo "held_high_pct = $&held_high_pct"
+echo "overshoot_high_pct = $&overshoot_high_pct"
 .endc
 .end

@@ -1,115 +1,92 @@
-* integrator charge source and sink, and charge lost per steering edge
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include circuits/powtri_integrator.spice
+integrator charge source and sink, charge lost per edge, ref and dummy steps
+.include circuits/powtri.spice
+.param vdd=1.8 ictrl=2u itail=3u
 
-.param vdd=1.8 ictrl=2u itail=3.1u
-
-* supplies
-vdd vdd 0 {vdd}
-vddi vddi 0 {vdd}
-
-* bias stand-ins
-ictrl vdd vctrl {ictrl}
-rctrl vdd vctrl 1g
-xd0 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd3 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd4 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd5 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd6 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd7 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ibn vdd vbn 1u
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibp vbp 0 1u
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vcn vcn_source 0 0.95
-rcn vcn_source vcn 10k
-vcp vcp_source 0 {vdd-0.95}
-rcp vcp_source vcp 10k
-
-* squarer stand-ins
-iit vdd it {itail}
-rit vdd it 1g
-iitc vdd itc {itail}
-ritc vdd itc 1g
-
-* loads
-vls schmitt_in 0 0.9
-rls schmitt_in itri_s 1k
-cls itri_s 0 30f
-vlo output_in 0 1.0
-rlo output_in itri_o 1k
-clo itri_o 0 30f
-
-* controls
+* supplies and enable
+vsupply vdd 0 {vdd}
+vsupply_i vddi 0 {vdd}
 ven en_source 0 {vdd}
 ren en_source en 1k
-vup up_source 0 pulse(0 {vdd} 2u 1n 1n 2u 4u)
+
+* bias block, fed from a bench ictrl
+iictrl vdd ictrl {ictrl}
+rictrl vdd ictrl 1g
+cictrl vdd ictrl 0.2p
+xbias vdd 0 en ictrl ia dvref vctrl vbn vbp vcn vcp refloop refloop powtri_bias
+xia ia ia 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdv dvref 0 0 sky130_fd_pr__res_high_po w=1 l=60
+
+* squarer stand-in: tail sink and I_T/8 into ref and dummy
+itail vdd tail_ref {itail}
+rtail vdd tail_ref 1g
+ctail vdd tail_ref 0.2p
+xtail_ref tail_ref tail_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail tail tail_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+iref vdd ref {itail/8}
+rref vdd ref 1g
+cref vdd ref 0.2p
+idummy vdd dummy {itail/8}
+rdummy vdd dummy 1g
+cdummy vdd dummy 0.2p
+
+* up at 100 kHz
+vup up_source 0 pulse(0 {vdd} 5u 1n 1n 5u 10u)
 rup up_source up 1k
 
-* capacitor held at the dummy voltage, so the pump current is read directly
-xc0 cap 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc1 cap 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc2 cap 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc3 cap 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-vhold hold 0 0.75
-vsense hold cap 0
+* capacitor, its current read in vsense, held at ref until 20 us
+vsense cap cap_top 0
+xcapacitor cap_top 0 powtri_capacitor
+shold cap_top ref hold_control 0 hold
+vhold hold_control 0 pwl(0 1 19.9u 1 20u 0)
+.model hold sw(vt=0.5 vh=0.1 ron=1k roff=1e15)
 
-xintegrator vddi 0 en up vctrl it itc vbn vbp vcn vcp cap itri_s itri_o powtri_integrator
+* outputs held at 0.9 V
+vs itri_s 0 0.9
+vo itri_o 0 0.9
+
+xintegrator vddi 0 en up vctrl tail ref dummy vbn vbp vcn vcp cap itri_s itri_o powtri_integrator
 
 .control
 set num_threads=1
-set wr_singlescale
-let fail = 0
-foreach ic 1u 2u
-  alter ictrl dc = $ic
-  * up high: settle the hold voltage on the dummy node twice
-  alter vup dc = 1.8
-  op
-  alter vhold dc = v(itc)
-  op
-  alter vhold dc = v(itc)
-  op
-  let current = -i(vsense)*1e9
-  set up_na = "$&current"
-  alter vup dc = 0
-  op
-  let current = i(vsense)*1e9
-  set dn_na = "$&current"
-  let match = 100*($up_na - $dn_na)/(0.5*($up_na + $dn_na))
-  if $ic eq 1u
-    echo "ichg_up_na_1u = $up_na"
-    echo "ichg_dn_na_1u = $dn_na"
-    echo "match_pct_1u = $&match"
-  else
-    echo "ichg_up_na = $up_na"
-    echo "ichg_dn_na = $dn_na"
-    echo "match_pct = $&match"
-  end
-end
+save i(vsense) v(ref) v(dummy) v(cap)
+tran 2n 60u 0 20n
 
-* toggle up, charge lost at each edge against the static currents
-save vsense#branch
-tran 2n 6u
-let iin = -vsense#branch
-meas tran q_rise integ iin from=1u to=3u
-meas tran q_fall integ iin from=3u to=5u
-if q_fall = 0
-  let fail = 1
-end
-if q_rise = 0
-  let fail = 1
-end
-if fail = 0
-  let ideal = ($up_na - $dn_na)*1e-15
-  let lost_rise = abs(q_rise - ideal)*1e15
-  let lost_fall = abs(q_fall - ideal)*1e15
-  let qlost = lost_rise
-  if lost_fall > lost_rise
-    let qlost = lost_fall
-  end
-  echo "qlost_fc = $&qlost"
-end
+* currents late in each half, up rises at 45 us and falls at 50 us
+meas tran snk avg i(vsense) from=41u to=44.5u
+meas tran src avg i(vsense) from=46u to=49.5u
+let source_na = src*1e9
+let sink_na = -snk*1e9
+let match_pct = 100*(source_na - sink_na)/(0.5*(source_na + sink_na))
+echo "source_na = $&source_na"
+echo "sink_na = $&sink_na"
+echo "match_pct = $&match_pct"
+
+* charge lost over +-0.5 us around each edge against ideal steps
+meas tran qrise integ i(vsense) from=44.5u to=45.5u
+meas tran qfall integ i(vsense) from=49.5u to=50.5u
+let lost_rise = ((snk + src)*0.5u - qrise)*1e15
+let lost_fall = (qfall - (src + snk)*0.5u)*1e15
+let charge_fc = 0.5*(lost_rise + lost_fall)
+echo "charge_rise_fc = $&lost_rise"
+echo "charge_fall_fc = $&lost_fall"
+echo "charge_fc = $&charge_fc"
+
+* ref and dummy steps per edge
+meas tran ref_a avg v(ref) from=44u to=44.9u
+meas tran ref_b avg v(ref) from=45.2u to=46u
+meas tran ref_c avg v(ref) from=49u to=49.9u
+meas tran ref_d avg v(ref) from=50.2u to=51u
+let ref_step_mv = 1000*max(abs(ref_b - ref_a), abs(ref_d - ref_c))
+echo "ref_step_mv = $&ref_step_mv"
+meas tran dummy_a avg v(dummy) from=44u to=44.9u
+meas tran dummy_b avg v(dummy) from=45.2u to=46u
+meas tran dummy_c avg v(dummy) from=49u to=49.9u
+meas tran dummy_d avg v(dummy) from=50.2u to=51u
+let dummy_step_mv = 1000*max(abs(dummy_b - dummy_a), abs(dummy_d - dummy_c))
+echo "dummy_step_mv = $&dummy_step_mv"
+meas tran cap_level avg v(cap) from=40u to=60u
+meas tran ref_level avg v(ref) from=40u to=60u
+echo "cap_v = $&cap_level"
+echo "ref_v = $&ref_level"
 .endc
 .end

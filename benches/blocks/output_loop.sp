@@ -1,69 +1,42 @@
-* powtri_output: local loop phase margin from the copy response peaking
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include circuits/powtri_output.spice
-.temp 27
-.param supply=1.8
-.param ictrl=2u
+powtri output copy: loop gain of the level-shifted diode, broken at the shift gate (Middlebrook double injection)
+.param vdd=1.8 ictrl=2u
 
-* supply and enable
-vdd vdd 0 {supply}
-ven en_src 0 {supply}
-ren en_src en 1k
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+iin_ctrl vdd ictrl {ictrl}
+xbias vdd 0 en ictrl ia dvref vctrl vbn vbp vcn vcp refloop refloop powtri_bias
+xload_ia ia ia 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_dv dvref dvref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* vctrl stand-in, I_Control into eight unit diodes
-iictrl vdd vctrl {ictrl}
-xdctrl1 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl2 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl3 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl4 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl5 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl6 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl7 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl8 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* vbp and vcp stand-ins
-ibp vbp 0 1u
-xdbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-icp vcp 0 1u
-xdcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* integrator stand-in, AC current out of itri_o
-iito itri_o 0 dc 0 ac 1
+* integrator stand-in and the PLL diode
 rito itri_o 0 1g
 cito itri_o 0 30f
+xdut vdd 0 en vctrl vbp vcp itri_o itri shift_gate powtri_output
+xpll itri itri 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cpll itri 0 0.1p
 
-* DUT into the PLL diode
-xdut vdd 0 en vctrl vbp vcp itri_o itri powtri_output
-vsense itri pll 0
-xpll pll pll 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cpll pll 0 0.1p
+* probe: voltage in series, current into the joint
+vprobe shift_gate itri_o dc 0 ac 1
+iprobe 0 shift_gate dc 0 ac 0
 
 .control
 set num_threads=1
-* The copy gain is T/(1+T) of the local loop. Its peaking over DC gives the damping
-* of the dominant pole pair, and from it the phase margin of a second-order loop.
-* A response without peaking prints 65.5, which is then a lower bound.
-foreach ic 1u 2u
-  alterparam ictrl = $ic
-  reset
-  ac dec 50 1k 1g
-  let gain = mag(i(vsense))
-  let dc_gain = gain[0]
-  let peak = vecmax(gain)/dc_gain
-  meas ac f_3db when gain=$&dc_gain*0.7071 fall=1
-  if peak > 1.0001
-    let zeta = sqrt((1 - sqrt(1 - 1/peak^2))/2)
-  else
-    let zeta = 0.7071
-  end
-  let pm = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
-  if f_3db > 0
-    let peak_db = 20*log10(peak)
-    echo "peaking_db_$ic = $&peak_db"
-    let fk = f_3db/1e3
-    echo "bandwidth_khz_$ic = $&fk"
-    echo "pm_deg_$ic = $&pm"
-  end
-end
+ac dec 40 1k 1e9
+let tv = -v(itri_o)/v(shift_gate)
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 40 1k 1e9
+let ti = i(vprobe)/(1 - i(vprobe))
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let gain_db = db(loop)
+let phase_deg = 180/pi*cph(loop)
+let dc_gain_db = gain_db[0]
+meas ac unity when gain_db=0 fall=1
+meas ac phase find phase_deg at=unity
+let pm = 180 + phase
+let unity_khz = unity/1e3
+echo "dc_gain_db = $&dc_gain_db"
+echo "unity_khz = $&unity_khz"
+echo "pm_deg = $&pm"
 .endc
 .end

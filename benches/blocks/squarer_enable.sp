@@ -1,67 +1,90 @@
-* powtri_squarer start-up: I_T settling after en rises, and off current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include circuits/powtri_squarer.spice
-
-.param vsup=1.8 ib=2u
-.temp 27
-* Gear integration, the trapezoidal rule rings on the source currents here.
-.options method=gear
+powtri_squarer start after enable and current with en low
+.param vdd=1.8 ib=2u ictrl=2u freq=100k
 
 * supplies
-vdd vdd 0 {vsup}
-vbench vddb 0 {vsup}
-ven en_src 0 pulse(0 {vsup} 2u 2n 2n 1 2)
-ren en_src en 100
+vsupply vdd 0 {vdd}
+vsquarer vdd_squarer 0 {vdd}
 
-* I_Bias pin source
-iib vddb ibias {ib}
-rib vddb ibias 1g
-cib vddb ibias 0.2p
+* en rises at 10 us
+ven en_source 0 pulse(0 {vdd} 10u 1n 1n 1 2)
+ren en_source en 1k
 
-* bias line stand-ins
-iia vddb ia 1u
-ria vddb ia 1g
-idv vddb dvref 1u
-rdv vddb dvref 1g
-ibp vbp 0 1u
-xbp vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vcps vcp_src 0 {vsup-0.95}
-rcp vcp_src vcp 10k
+* bench currents
+iictrl vdd ictrl {ictrl}
+rictrl vdd ictrl 1g
+cictrl vdd ictrl 0.2p
+iibias vdd ibias {ib}
+ribias vdd ibias 1g
+cibias vdd ibias 0.2p
 
-* integrator stand-in
-vit it 0 0.9
-xitc itc itc 0 0 sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* square wave of the point, held low while en is low as the Schmitt trigger holds it
+vup up_source 0 pulse(0 {vdd} 10u 1n 1n {0.5/freq-1n} {1/freq})
+rup up_source up 1k
 
-xdut vdd 0 en ibias ia dvref vbp vcp it itc trim trim powtri_squarer
+xbias vdd 0 en ictrl ia dvref vctrl vbn vbp vcn vcp refloop refloop powtri_bias
+xdut vdd_squarer 0 en up ibias ia dvref vbp vcp tail ref dummy trim trim powtri_squarer
 
+* integrator pair stand-in and replica stacks
+xcap1 drain_cap ref tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcap2 drain_cap ref tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcap3 drain_cap ref tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcap4 drain_cap ref tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref1 drain_ref ref tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref2 drain_ref ref tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref3 drain_ref ref tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref4 drain_ref ref tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vdrain_cap drain_cap 0 {vdd-0.5}
+vdrain_ref drain_ref 0 {vdd-0.5}
+xref_unit ref ref ref_foot 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref_foot ref_foot ref_foot 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdummy_unit dummy dummy dummy_foot 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy_foot dummy_foot dummy_foot 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.option reltol=1e-5
 .control
 set num_threads=1
-save i(vit) i(vdd) v(trim)
-foreach current 0.5u 2u 4u
-  alterparam ib = $current
-  set tag = 4
-  if $current eq 0.5u
-    set tag = "0p5"
-  end
-  if $current eq 2u
-    set tag = 2
-  end
+save i(vdrain_cap) i(vdrain_ref) i(vsquarer)
+foreach point 0.5 4
+  let ibk = $point*1e-6
+  let fk = 50e3*$point
+  alterparam ib = $&ibk
+  alterparam freq = $&fk
   reset
-  tran 5n 22u 0 20n
-  let iout = i(vit)
-  meas tran ioff avg i(vdd) from=1u to=1.9u
-  meas tran ifinal avg iout from=20u to=22u
-  let band = 0.02*ifinal
-  let error = abs(iout - ifinal)
-  meas tran tlast when error=band cross=last
-  if tlast gt 2e-6
-    let tsettle = (tlast - 2u)*1e6
-    let off = -ioff*1e6
-    let fin = ifinal*1e6
-    echo "off_ua_$tag = $&off"
-    echo "it_final_ua_$tag = $&fin"
-    echo "settle_2pct_us_$tag = $&tsettle"
+  let tperiod = 1/fk
+  let tstop = 10e-6 + 12*tperiod
+  let tstep = tperiod/1000
+  tran $&tstep $&tstop 0 $&tstep
+  let itail = -(i(vdrain_ref) + i(vdrain_cap))
+  meas tran off_current avg i(vsquarer) from=5e-6 to=9.9e-6
+  * half-period averages, so the chopper's edges do not count as unsettled
+  let halves = 24
+  let level = vector(halves)
+  let n = 0
+  while n < halves
+    let from_time = 10e-6 + n*tperiod/2
+    let to_time = from_time + tperiod/2
+    meas tran half_avg avg itail from=$&from_time to=$&to_time
+    let level[n] = half_avg
+    let n = n + 1
   end
+  let it_final = (level[halves-1] + level[halves-2])/2
+  let n_last = -1
+  let n = 0
+  while n < halves
+    if abs(level[n]/it_final - 1) > 0.02
+      let n_last = n
+    end
+    let n = n + 1
+  end
+  let tag = floor($point*10 + 0.5)
+  let start = (n_last + 1)*tperiod/2*1e6
+  let start_periods = (n_last + 1)/2
+  let off = -off_current*1e9
+  let overshoot = 100*(vecmax(level)/it_final - 1)
+  echo "start_us_$&tag = $&start"
+  echo "start_periods_$&tag = $&start_periods"
+  echo "overshoot_pct_$&tag = $&overshoot"
+  echo "off_na_$&tag = $&off"
 end
 .endc
 .end

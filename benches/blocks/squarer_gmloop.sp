@@ -1,64 +1,74 @@
-* powtri_squarer trim loop gain, broken between trim_out and trim_in
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include circuits/powtri_squarer.spice
-
-.param vsup=1.8 ib=2u
-.temp 27
+powtri_squarer trim loop gain, broken between trim_out and trim_in
+.param vdd=1.8 ib=2u ictrl=2u inject_v=1 inject_i=0
 
 * supplies
-vdd vdd 0 {vsup}
-vbench vddb 0 {vsup}
-ven en 0 {vsup}
+vsupply vdd 0 {vdd}
+ven en_source 0 {vdd}
+ren en_source en 1k
 
-* I_Bias pin source
-iib vddb ibias {ib}
-rib vddb ibias 1g
-cib vddb ibias 0.2p
+* bench currents
+iictrl vdd ictrl {ictrl}
+rictrl vdd ictrl 1g
+cictrl vdd ictrl 0.2p
+iibias vdd ibias {ib}
+ribias vdd ibias 1g
+cibias vdd ibias 0.2p
 
-* bias line stand-ins
-iia vddb ia 1u
-ria vddb ia 1g
-idv vddb dvref 1u
-rdv vddb dvref 1g
-ibp vbp 0 1u
-xbp vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vcps vcp_src 0 {vsup-0.95}
-rcp vcp_src vcp 10k
+* up held high, so one chopper phase stands for the loop
+vup up_source 0 {vdd}
+rup up_source up 1k
 
-* integrator stand-in
-vit it 0 0.9
-xitc itc itc 0 0 sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xbias vdd 0 en ictrl ia dvref vctrl vbn vbp vcn vcp refloop refloop powtri_bias
+xdut vdd 0 en up ibias ia dvref vbp vcp tail ref dummy trim_out trim_in powtri_squarer
 
-* loop break: the series source feeds a gate, so the voltage ratio is the loop gain
-vinj trim_in trim_out dc 0 ac 1
+* Middlebrook injection: series voltage, then shunt current into the gate side
+vinject trim_in trim_out dc 0 ac {inject_v}
+iinject 0 trim_in dc 0 ac {inject_i}
 
-xdut vdd 0 en ibias ia dvref vbp vcp it itc trim_out trim_in powtri_squarer
+* integrator pair stand-in and replica stacks
+xcap1 drain_cap ref tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcap2 drain_cap ref tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcap3 drain_cap ref tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcap4 drain_cap ref tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref1 drain_ref ref tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref2 drain_ref ref tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref3 drain_ref ref tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref4 drain_ref ref tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vdrain_cap drain_cap 0 {vdd-0.5}
+vdrain_ref drain_ref 0 {vdd-0.5}
+xref_unit ref ref ref_foot 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref_foot ref_foot ref_foot 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdummy_unit dummy dummy dummy_foot 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy_foot dummy_foot dummy_foot 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .control
 set num_threads=1
-foreach current 0.5u 4u
-  alterparam ib = $current
+foreach point 0.35 0.5 4 5.5
+  let ibk = $point*1e-6
+  alterparam ib = $&ibk
+  alterparam inject_v = 1
+  alterparam inject_i = 0
   reset
-  ac dec 40 100 100meg
-  let loop = -v(trim_out)/v(trim_in)
+  ac dec 20 0.01 100meg
+  let tv = -v(trim_out)/v(trim_in)
+  set voltage_plot = $curplot
+  alterparam inject_v = 0
+  alterparam inject_i = 1
+  reset
+  ac dec 20 0.01 100meg
+  let ti = i(vinject)/(1 - i(vinject))
+  let loop = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
   let mag = db(loop)
   let phase = 180/pi*cph(loop)
-  meas ac fu when mag=0 fall=1
-  if fu gt 0
-    meas ac ph_u find phase when mag=0 fall=1
-    let pmv = 180 + ph_u
-    let fuk = fu/1e3
-    let dcg = mag[0]
-    if $current eq 0.5u
-      echo "fu_khz_0p5 = $&fuk"
-      echo "pm_deg_0p5 = $&pmv"
-      echo "gain_100hz_db_0p5 = $&dcg"
-    else
-      echo "fu_khz_4 = $&fuk"
-      echo "pm_deg_4 = $&pmv"
-      echo "gain_100hz_db_4 = $&dcg"
-    end
-  end
+  let tag = floor($point*10 + 0.5)
+  meas ac unity when mag=0 fall=1
+  meas ac phase_unity find phase when mag=0 fall=1
+  let dcgain = mag[0]
+  let unity_khz = unity/1e3
+  let pm = 180 + phase_unity
+  echo "dc_gain_db_$&tag = $&dcgain"
+  echo "unity_khz_$&tag = $&unity_khz"
+  echo "pm_deg_$&tag = $&pm"
 end
 .endc
 .end
