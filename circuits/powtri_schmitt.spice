@@ -2,92 +2,152 @@
 .subckt powtri_schmitt vdd vss en vctrl vbn vbp itri_s up sq
 
 * enable
-xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* gate bias, two diodes
-xstksrc stack_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstken clamp_gate enb stack_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xstk1 clamp_gate clamp_gate cg_gate vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstk2 cg_gate cg_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstkoff clamp_gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* reference, two vctrl units into the pfet line
+xref1 ref_drain vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref2 ref_drain vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefcas pline ncas ref_drain vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* input stage
-xcg decide cg_gate itri_s vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide, holds the input under 1.2 V at 3 uA
-xinbias in_bias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; input bias, matched to the load copy
-xinen itri_s enb in_bias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclampin vdd clamp_gate itri_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reference cascode gate
+* A unit diode under a cascode diode puts the reference drains at vctrl, the V_DS of the ictrl diode.
+xncsrc ncas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnccas ncas ncas nc_unit vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncunit nc_unit nc_unit vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncoff ncas enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* half of I_Control into the input
-xhalf1 half_top vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhalf2 half_top vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhalfen half_gate en half_top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhalfdiode half_gate half_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6 ; 100 um2 a side for the threshold match
-xhalfout1 half_out half_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xhalfout2 half_out half_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xhalfin itri_s enb half_out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhalfoff half_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pfet line, units of I_Control/4
+xpdiode pline pline pdeg0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xrpdiode vdd pdeg0 vss sky130_fd_pr__res_high_po w=0.5 l=470 ; 0.15 V at 0.5 uA
+xploff pline en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* load, a copy of the input bias
-xrepbias rep_bias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrepen load_gate enb rep_bias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepload load_gate load_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload load_node load_gate vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=10 ad=0.78 as=0.78 pd=5.98 ps=5.98 ; 0.1 uA over the input bias, pays the follower leak
-xloadcas decide cg_gate load_node vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; hides the long load from decide
-xloadoff load_gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* start-up pull-down on the pfet line
+* The line carries a few pF and only I_Control/4 moves it, so a pull-down helps it off the rail
+* until the nfet line rises.
+xkick pline kick_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkicksrc kick_gate vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkicksense kick_gate nline vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkickoff kick_gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* hysteresis, I_Control added to the load while up is low
-* The input device then never cuts off, so the input node moves only a few tens of mV.
-xhyst1 hyst vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhyst2 hyst vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhyst3 hyst vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhyst4 hyst vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhyst5 hyst vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhyst6 hyst vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhyst7 hyst vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhyst8 hyst vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhystsw decide down hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* input bias, I_Control into itri_s
+xpbias1 itri_s pline pdeg1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpbias2 itri_s pline pdeg2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpbias3 itri_s pline pdeg3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpbias4 itri_s pline pdeg4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xrpbias1 vdd pdeg1 vss sky130_fd_pr__res_high_po w=0.5 l=470
+xrpbias2 vdd pdeg2 vss sky130_fd_pr__res_high_po w=0.5 l=470
+xrpbias3 vdd pdeg3 vss sky130_fd_pr__res_high_po w=0.5 l=470
+xrpbias4 vdd pdeg4 vss sky130_fd_pr__res_high_po w=0.5 l=470
 
-* decision clamps
-* Two followers hold decide on either side of the detector's trip point. Their gates come
-* from a stack around a replica of the detector, so that each follower leaks only a few
-* tens of nA at the trip and decide rests 0.2 to 0.3 V from it.
-xclamphi vdd follow_gate decide vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xclamplo vss sink_gate decide vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrefsrc ref_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefen follow_gate enb ref_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfolrep follow_gate follow_gate trip_ref vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; 24 times the follower sets its leak at the trip
-xsinkrep sink_gate sink_gate trip_ref vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xrefsinken sink_gate en ref_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrefsink ref_bot vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtripsrc trip_ref vbp trip_en vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtripen trip_en enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtripn trip_ref trip_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; detector replica
-xfoloff follow_gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsinkoff sink_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* I_Control/2 into the nfet line
+xpfeed1 nline pline pdeg5 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpfeed2 nline pline pdeg6 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xrpfeed1 vdd pdeg5 vss sky130_fd_pr__res_high_po w=0.5 l=470
+xrpfeed2 vdd pdeg6 vss sky130_fd_pr__res_high_po w=0.5 l=470
 
-* decision and logic
-xdetn det_mid decide vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdetcas decide_b clamp_gate det_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeps the Miller charge off decide
-xdetsrc decide_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.2 uA, gm for the decision speed
-xdecoff decide enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xupna up decide_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xupnb up enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xuppa xup_mid decide_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xuppb up enb xup_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdownna down up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdownnb down enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdownpa xdown_mid up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdownpb down enb xdown_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsqbn sq_b up vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsqbp sq_b up vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsqn sq sq_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsqp sq sq_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* nfet line
+* Every nfet unit sits under a low-Vt cascode gated by nline, so the diode and each copy see one V_DS.
+xndcas1 nline nline nd1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xndcas2 nline nline nd2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xndiode1 nd1 nline ndeg1 vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xndiode2 nd2 nline ndeg2 vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrndiode1 ndeg1 vss vss sky130_fd_pr__res_high_po w=0.5 l=470
+xrndiode2 ndeg2 vss vss sky130_fd_pr__res_high_po w=0.5 l=470
+xnloff nline enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* fixed half of I_Control out of decide
+xnfix1 fixed_src nline ndeg3 vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnfix2 fixed_src nline ndeg4 vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnfix1 ndeg3 vss vss sky130_fd_pr__res_high_po w=0.5 l=470
+xrnfix2 ndeg4 vss vss sky130_fd_pr__res_high_po w=0.5 l=470
+xnfcas decide nline fixed_src vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small drain on decide
+
+* hysteresis, I_Control steered between decide and the dump node
+xnst1 steer_src nline ndeg5 vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnst2 steer_src nline ndeg6 vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnst3 steer_src nline ndeg7 vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnst4 steer_src nline ndeg8 vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnst1 ndeg5 vss vss sky130_fd_pr__res_high_po w=0.5 l=470
+xrnst2 ndeg6 vss vss sky130_fd_pr__res_high_po w=0.5 l=470
+xrnst3 ndeg7 vss vss sky130_fd_pr__res_high_po w=0.5 l=470
+xrnst4 ndeg8 vss vss sky130_fd_pr__res_high_po w=0.5 l=470
+xnscas steer nline steer_src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswdec decide gate_decide steer vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xswdump dump gate_dump steer vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* dump keeper
+* A follower holds dump at the level of decide, so the steering node hardly moves between states.
+xkeep vdd dump_gate dump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdgsrc dump_gate vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdgrep dump_gate dump_gate dump_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdglevel dump_mid dump_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdgoff dump_gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* common-gate input
+* itri_s follows cg_top, a long-channel V_GS that sits 0.1 to 0.2 V over decide.
+xcg decide cg_gate itri_s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcgsrc cg_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcglevel cg_top cg_top vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcgrep cg_gate cg_gate cg_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcgsink cg_gate vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* preamplifier
+xpre pre_mid decide vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xprecas yp nline pre_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; on nline the gain stays near 700 from y = 0.4 to 1.3 V
+xpreload yn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The load current across these resistors splits the clamp gates by about 0.25 V, which
+* narrows the gap that y must cross between the clamps. A wider split overlaps the clamps at ff.
+xshiftn yn y vss sky130_fd_pr__res_high_po w=0.35 l=200
+xshiftp y yp vss sky130_fd_pr__res_high_po w=0.35 l=40
+xyoff yp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* follower clamps on decide
+* The pfet clamp keeps its body on vdd. With the body on decide the two clamps overlap at ff,
+* the thresholds move by several % and at I_Control 1 uA the trigger stops switching.
+xclampn vdd yn decide vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclampp vss yp decide vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* second stage, a replica of the preamplifier that trips at the level of decide
+xgain gain_mid y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgaincas z nline gain_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgainload z vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xzoff z enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* logic
+* Logic is 0.5 um long. At 0.15 um the up and sq drivers leak 0.13 uA at ff and 85 C while en
+* is low, and the faster steering broke the lower threshold at ff.
+xnandn1 upb z nand_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnandn2 nand_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnandp1 upb z vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnandp2 upb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xupn up upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xupp up upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsqn sq upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsqp sq upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* steering drive
+xgdecn gate_decide up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgdecp gate_decide up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgdumpn gate_dump upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgdumpp gate_dump upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire loads
 cw_itri_s itri_s vss 10f
+cw_pline pline vss 20f
+cw_nline nline vss 20f
+cw_cg_gate cg_gate vss 5f
+cw_dump_gate dump_gate vss 5f
 cw_decide decide vss 2f
-cw_half_gate half_gate vss 10f
+cw_y y vss 1f
+cw_yn yn vss 1f
+cw_yp yp vss 1f
+cw_z z vss 1f
+cw_steer steer vss 2f
+cw_dump dump vss 2f
+cw_gate_decide gate_decide vss 1f
+cw_gate_dump gate_dump vss 1f
+cw_upb upb vss 3f
 cw_up up vss 5f
 cw_sq sq vss 5f
 .ends

@@ -1,11 +1,13 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut, with its cause and the fix.
-They are kept so that the next change does not meet them again. The figures come from the block
-benches in ``benches/blocks`` or from transients of the whole schematic at the named corner and
-I_Bias, which ``make bench CASE=tune IBIAS=4u CORNER=tt`` and its siblings reproduce; none comes
-from an extracted layout or a model.
+Each entry is a failure met while designing, with its cause and the fix. They are kept so that
+the next change does not meet them again. The figures come from the block benches in
+``benches/blocks`` or from transients of the whole schematic at the named corner and I_Bias,
+which ``make bench CASE=tune IBIAS=4u CORNER=tt`` and its siblings reproduce; none comes from an
+extracted layout or a model. The first sections cover the first cut, whose single-ended
+transconductor was replaced by a pair in the second version. The second version's notes follow
+them.
 
 Kit and tools
 -------------
@@ -213,3 +215,93 @@ Clamp leakage moved the thresholds
 No decision on the fast ramp after enable
    The 100 um² hysteresis mirror gate needs 2.5 us to settle after en rises, so the delay bench
    starts its fast ramp at 5 us.
+
+Second version: bias lines and the vctrl unit
+---------------------------------------------
+
+vctrl units in weak inversion match poorly
+   With the ictrl diode and the output copy's sink built from nfet_01v8 units of W = 4 um,
+   L = 8 um (32 um²), the DC copy's sigma was 0.72% of I_Control over 30 samples at tt
+   (``output_copy``, schematic), against 0.5%. Each unit carries only I_Control/8, so it sits in
+   weak inversion where g_m/I is high. W = 2 um, L = 20 um units of nearly the same area gave
+   0.52%, and a four times larger pfet mirror moved it only to 0.47%, so the vctrl units set the
+   floor. The design keeps W = 4 um, L = 8 um until every block is rebuilt on one new unit.
+
+Second version: squarer and trim loop
+-------------------------------------
+
+Replica load in triode
+   A pfet_01v8 replica load needs about 1.1 V of V_SG, which put the replica pair in triode and
+   latched the trim at its top (tt at 5.5 uA, ss at 2 uA). The loads are low-Vt diodes now.
+
+Pair unit's output conductance
+   The W = 2 um, L = 4 um low-Vt unit gains about 2% of current per 100 mV of V_DS. With one
+   replica drain riding on the trim node, g_m read 10% to 40% off. NMOS cascodes now hold both
+   replica drains.
+
+Trim reference copy at a different V_DS
+   The I_Bias/24 copy read 7% high at 0.35 uA, because its drain sat at 1.45 V against 0.55 V
+   on the input diode. A low-Vt diode on top of the input gives the copy's cascode its gate.
+
+Chopper switches
+   Regular-Vt switches did not conduct at ss and 1.62 V with the replica nodes at 0.85 V to
+   1.1 V, and low-Vt ones at L = 0.15 um leaked enough at 85 C to take the loop gain to
+   -10.6 dB. The switches are low-Vt transmission gates at L = 1 um.
+
+Trim loop gain lost at ff
+   A cascoded low-Vt mirror as the replica's load has only about 0.16 V of V_SG in weak
+   inversion at 85 C, too little to hold the load and its cascode in saturation, and the DC loop
+   gain fell to 2.8 dB at 0.5 uA. Each replica drain now has its own low-Vt diode, the I_Bias/24
+   reference is steered into the lower side, and copies of the two diodes are compared in a
+   cascoded NMOS mirror outside the replica stack, whose diode side also swaps with the chopper.
+   The loop gain is 36 dB to 51 dB at every corner from 0.35 uA to 5.5 uA (``squarer_gmloop``).
+
+Overshoot of I_T after enable
+   At 4 uA I_T overshot by 149% in the first half period. While vcp was still at vdd the
+   cascoded summing diode carried nothing, the sinks pulled its gate to 0 V, and every copy
+   turned fully on when vcp came down. The summing diode has no cascode now, and the square
+   term's follower is fed from an I_a/2 copy rather than from vdd.
+
+Leaking inverters
+   Minimum-length inverter pfets leaked 37 nA each at ff and 85 C. They are L = 0.5 um now.
+
+Second version: integrator
+--------------------------
+
+Pair output above the load's cascode
+   The first cut of the integrator fed the pair's difference current into a low-Vt pfet diode,
+   which held the output node near vdd - 0.45 V, above the source of the load's output cascode.
+   At ff the gain from the capacitor to itri_s fell to 3.5 and 7.2 (I_Control 1 and 2 uA), and in
+   the whole circuit at tt the loop ran at only 146 kHz at I_Bias 4 uA with a curved current at
+   the pin, because the gain was about 28% low and varied over the swing.
+
+Source and sink strings of different length
+   A 20:1 pfet mirror for the charge source read 5.2% under the sink, because a string of ten
+   units and strings of two carry different fractions of one unit's current. Seven strings of
+   four against eleven gave -0.2% at tt, but still -1.7% to -3.3% at ss.
+
+Narrow-width catch copies
+   Catch copies of W = 4 um against a W = 1 um diode gave about a quarter of the intended ratio.
+   Copies are units of the diode's own size.
+
+Second version: Schmitt trigger
+-------------------------------
+
+Followers let the decision node fall onto the input
+   When up fell, the preamplifier's output slewed at 0.5 uA while the clamp follower needed its
+   gate about 0.7 V above the decision node, so the node fell onto itri_s, the common-gate input
+   went into triode and the trigger chattered. Smaller preamplifier and second-stage gates, and a
+   fixed common-gate bias, removed it.
+
+Regulated input with 0.2 pF on itri_s
+   A regulated common-gate input relaxed rail to rail with 0.2 pF on itri_s. Its gate now comes
+   from a replica stack.
+
+Threshold groups at different V_DS
+   The input's vctrl sink sat at 0.3 V and the threshold feed at 0.4 V, which moved the
+   thresholds' centre by 3.7% of I_Control. Both groups now have the same low-Vt cascode.
+
+Slow decision on a loaded node
+   The first cut of the second version decided in 49 ns to 62 ns at tt and 0.8 nA/ns, 63 ns to
+   102 ns at ss, because the decision node carried about 30 fF of threshold pfet drains and the
+   preamplifier's gain was only about 17.

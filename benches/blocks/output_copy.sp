@@ -1,17 +1,28 @@
-powtri output copy: DC copy at the pin, copy gain, input range, compliance and enable
+powtri output copy: DC copy at the pin against the ictrl diode, copy gain, input range, compliance and enable
 .param vdd=1.8 ictrl=2u
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 
-* I_Control through a cascoded bench source
+* I_Control through a cascoded bench source into a stand-in of the ictrl diode
 iin_ctrl vdd ictrl_src {ictrl}
 rin_ctrl vdd ictrl_src 1g
 cin_ctrl vdd ictrl_src 0.2p
-vmeas_ctrl ictrl_src ictrl 0
-xbias vdd 0 en ictrl ia dvref vctrl vbn vbp vcn vcp refloop refloop powtri_bias
-xload_ia ia ia 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_dv dvref dvref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vmeas_ctrl ictrl_src vctrl 0
+xctrl1 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl2 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl3 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl4 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl5 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl6 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl7 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl8 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vbp and vcp lines, 1 uA diodes as in powtri_bias
+ibp vbp 0 1u
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+icp vcp 0 1u
+xcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * integrator stand-in: itri_o flows out of the block
 iito itri_o 0 0

@@ -1,105 +1,139 @@
-* powtri_schmitt: decision delay under the triangle ramp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include circuits/powtri_schmitt.spice
-.temp 27
-.param supply=1.8
-.param ictrl=2u
-.param slope=0.8
-.param fast=0
-.param tramp={0.6*ictrl*1e9/slope*1e-9}
+powtri_schmitt delay: decision delay under the triangle's ramp, trip charge and vctrl kick
+.param vdd=1.8 ictrl=2u slope=0.8 fast=0.5 slow=0.01 mode=0
+.param t0=10u
+.param ts1={t0 + 0.8*ictrl/fast}
+.param ts2={ts1 + 1.2*ictrl/fast}
+.param ts3={ts2 + 0.2*ictrl/slow}
+.param ts4={ts3 + 1.0*ictrl/fast}
+.param ts5={ts4 + 0.2*ictrl/slow}
+.param tf1={t0 + 0.8*ictrl/fast}
+.param tf2={tf1 + 1.4*ictrl/slope}
+.param tf3={tf2 + 1.2*ictrl/slope}
 
-* supplies and enable
-vdd vdd 0 {supply}
-vdd_dut vdd_dut 0 {supply}
-ven en_src 0 pwl(0 0 0.2u 0 0.21u {supply})
+* supply and enable
+vsup vdd 0 {vdd}
+vmeas_dut vdd vdd_dut 0
+ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
 ren en_src en 1k
 
-* bias stand-ins
-iictrl vdd vctrl {ictrl}
-xdctrl1 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl2 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl3 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl4 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl5 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl6 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl7 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl8 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ibn vdd vbn 1u
-xdbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibp vbp 0 1u
-xdbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* I_Control through a cascoded bench source
+iin_ctrl vdd ictrl_src {ictrl}
+rin_ctrl vdd ictrl_src 1g
+cin_ctrl vdd ictrl_src 0.2p
+vmeas_ctrl ictrl_src ictrl 0
+xbias vdd 0 en ictrl ia dvref vctrl vbn vbp vcn vcp refloop refloop powtri_bias
+xload_ia ia ia 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_dv dvref dvref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* integrator stand-in, v(ramp) in volts is itri_s in uA
-* The slow ramp passes each threshold at 5 nA/us and finds the true thresholds. The fast
-* triangle of slope S then runs from 0 down to -0.6, up to +0.6 and down to -0.6 I_Control.
-vslow slow 0 pwl(0 0 0.5u 0 2.5u {-0.4*ictrl*1e6} 42.5u {-0.6*ictrl*1e6} 44.5u {0.4*ictrl*1e6} 84.5u {0.6*ictrl*1e6})
-vfast quick 0 pwl(5u 0 {5u+tramp} {-0.6*ictrl*1e6} {5u+3*tramp} {0.6*ictrl*1e6} {5u+5*tramp} {-0.6*ictrl*1e6})
-bramp ramp 0 v=(1-fast)*v(slow)+fast*v(quick)
-bitri itri_s 0 i=v(ramp)*1e-6
-rint itri_s 0 1g
-cint itri_s 0 30f
+* integrator stand-in, sinks itri_s
+* Both start down at -0.8 I_Control, so that up is high. mode 0 then passes each threshold
+* slowly to find it, mode 1 is the triangle, up to +0.6 and down to -0.6 I_Control at the slope.
+vmeas_in itri_s in_src 0
+islow in_src 0 pwl(0 0 {t0} 0 {ts1} {-0.8*ictrl*(1-mode)} {ts2} {0.4*ictrl*(1-mode)}
++ {ts3} {0.6*ictrl*(1-mode)} {ts4} {-0.4*ictrl*(1-mode)} {ts5} {-0.6*ictrl*(1-mode)})
+itri in_src 0 pwl(0 0 {t0} 0 {tf1} {-0.8*ictrl*mode} {tf2} {0.6*ictrl*mode}
++ {tf3} {-0.6*ictrl*mode})
+rin in_src 0 1g
+cin in_src 0 0.2p
 
-* DUT and its loads
+* block and its loads
 xdut vdd_dut 0 en vctrl vbn vbp itri_s up sq powtri_schmitt
-cup up 0 20f
-csq sq 0 20f
+cup up 0 10f
+csq sq 0 50f
 
 .control
 set num_threads=1
-set vsup = 1.8
-let icv = 2e-6
-let half = $vsup/2
+foreach case 1 2
+  if $case = 1
+    set ic = 1u
+    set sl = 0.4
+  else
+    set ic = 2u
+    set sl = 0.8
+  end
+  alterparam ictrl = $ic
+  alterparam slope = $sl
 
-* true thresholds from the slow ramp
-save v(ramp) v(up)
-tran 5n 85u
-meas tran t_dn when v(up)=$&half rise=1
-meas tran t_up when v(up)=$&half fall=1
-let found = 0
-if t_dn > 0 and t_up > 0
-  meas tran th_dn find v(ramp) at=t_dn
-  meas tran th_up find v(ramp) at=t_up
-  let off_dn = 100*th_dn*1e-6/icv + 50
-  let off_up = 100*th_up*1e-6/icv - 50
-  echo "offset_dn_pct = $&off_dn"
-  echo "offset_up_pct = $&off_up"
-  set thu = "$&th_up"
-  set thd = "$&th_dn"
-  let found = 1
-end
+  * static thresholds
+  alterparam mode = 0
+  reset
+  let icv = $ic
+  let t0 = 10u
+  let t1 = t0 + 0.8*icv/0.5
+  let tend = t0 + 3.0*icv/0.5 + 0.4*icv/0.01
+  save v(vdd) v(up) i(vmeas_in)
+  tran 10n $&tend 0 20n
+  let half = v(vdd)[0]/2
+  set vhalf = $&half
+  set t1s = $&t1
+  let t_upper = -1
+  let t_lower = -1
+  meas tran t_upper when v(up)=$vhalf fall=1 from=$t1s
+  meas tran t_lower when v(up)=$vhalf rise=1 from=$&t_upper
+  if t_upper > 0 and t_lower > t_upper
+    let t_upper_before = t_upper - 200n
+    let t_lower_before = t_lower - 200n
+    meas tran i_upper find i(vmeas_in) at=$&t_upper_before
+    meas tran i_lower find i(vmeas_in) at=$&t_lower_before
+    set iup = $&i_upper
+    set ilo = $&i_lower
 
-if found > 0
-  foreach s 0.1 0.8
-    alterparam fast = 1
-    alterparam slope = $s
+    * triangle at the slope
+    alterparam mode = 1
     reset
-    let tstop = 5e-6 + 5*0.6*icv/($s*1)
-    save v(ramp) v(up)
-    tran 0.2n $&tstop 0 0.5n
-    let sv = $s
-    meas tran t_cross_up when v(ramp)=$thu rise=1
-    meas tran t_edge_up when v(up)=$&half fall=1
-    meas tran t_cross_dn when v(ramp)=$thd fall=2
-    let tsearch = t_edge_up + 50n
-    meas tran t_edge_dn when v(up)=$&half rise=1 td=$&tsearch
-    let worst = 0
-    if t_edge_up > 0
-      let d1 = (t_edge_up - t_cross_up)*1e9
-      echo "delay_fall_ns_s$s = $&d1"
-      let worst = d1
-    end
-    if t_edge_dn > 0
-      let d2 = (t_edge_dn - t_cross_dn)*1e9
-      echo "delay_rise_ns_s$s = $&d2"
-      if d2 > worst
-        let worst = d2
+    let icv = $ic
+    let sv = $sl
+    let tend = $t1s + 2.6*icv/sv + 1u
+    save v(vdd) v(up) i(vmeas_in) v(vctrl)
+    tran 0.2n $&tend 0 0.5n
+    let icv = $ic
+    let sv = $sl
+    let edge_fall = -1
+    let edge_rise = -1
+    let cross_up = -1
+    let cross_down = -1
+    meas tran edge_fall when v(up)=$vhalf fall=1 from=$t1s
+    meas tran edge_rise when v(up)=$vhalf rise=1 from=$&edge_fall
+    meas tran cross_up when i(vmeas_in)=$iup rise=1 from=$t1s
+    meas tran cross_down when i(vmeas_in)=$ilo fall=1 from=$&edge_fall
+    if edge_fall > cross_up and cross_up > 0 and edge_rise > cross_down and cross_down > 0
+      let delay_fall_ns = (edge_fall - cross_up)*1e9
+      let delay_rise_ns = (edge_rise - cross_down)*1e9
+      let worst = delay_fall_ns
+      if delay_rise_ns > worst
+        let worst = delay_rise_ns
       end
+      let qtrip_fc = 0.5*sv*(worst*1e-9)^2*1e15
+
+      * vctrl kick over 1 us after each edge
+      let base_fall = edge_fall - 20n
+      let end_fall = edge_fall + 1u
+      let base_rise = edge_rise - 20n
+      let end_rise = edge_rise + 1u
+      meas tran vc_fall0 find v(vctrl) at=$&base_fall
+      meas tran vc_fall_max max v(vctrl) from=$&edge_fall to=$&end_fall
+      meas tran vc_fall_min min v(vctrl) from=$&edge_fall to=$&end_fall
+      meas tran vc_rise0 find v(vctrl) at=$&base_rise
+      meas tran vc_rise_max max v(vctrl) from=$&edge_rise to=$&end_rise
+      meas tran vc_rise_min min v(vctrl) from=$&edge_rise to=$&end_rise
+      let kicks = vector(4)
+      let kicks[0] = abs(vc_fall_max - vc_fall0)
+      let kicks[1] = abs(vc_fall_min - vc_fall0)
+      let kicks[2] = abs(vc_rise_max - vc_rise0)
+      let kicks[3] = abs(vc_rise_min - vc_rise0)
+      let vctrl_kick_mv = vecmax(kicks)*1e3
+      let ictrl_ua = icv*1e6
+      echo "ictrl_ua = $&ictrl_ua"
+      echo "slope_na_per_ns = $&sv"
+      echo "delay_fall_ns = $&delay_fall_ns"
+      echo "delay_rise_ns = $&delay_rise_ns"
+      echo "qtrip_fc = $&qtrip_fc"
+      echo "vctrl_kick_mv = $&vctrl_kick_mv"
+    else
+      echo "no decision on the ramp at $ic"
     end
-    if t_edge_up > 0 and t_edge_dn > 0
-      let q = sv*(worst*1e-9)^2/2*1e15
-      echo "delay_ns_s$s = $&worst"
-      echo "qtrip_fc_s$s = $&q"
-    end
+  else
+    echo "thresholds not found at $ic"
   end
 end
 .endc

@@ -1,73 +1,94 @@
-* powtri_schmitt: static thresholds against I_Control
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include circuits/powtri_schmitt.spice
-.temp 27
-.param supply=1.8
-.param ictrl=2u
+powtri_schmitt thresholds: slow triangle on itri_s at I_Control
+.param vdd=1.8 ictrl=2u
+.param fast=0.5 slow=0.01
+.param t0=10u
+.param t1={t0 + 0.8*ictrl/fast}
+.param t2={t1 + 1.2*ictrl/fast}
+.param t3={t2 + 0.2*ictrl/slow}
+.param t4={t3 + 0.2*ictrl/fast}
+.param t5={t4 + 1.2*ictrl/fast}
+.param t6={t5 + 0.2*ictrl/slow}
+.param t7={t6 + 0.2*ictrl/fast}
+.param tend={t7 + 2u}
 
-* supplies and enable
-vdd vdd 0 {supply}
-vdd_dut vdd_dut 0 {supply}
-ven en_src 0 pwl(0 0 0.2u 0 0.21u {supply})
+* supply and enable
+vsup vdd 0 {vdd}
+vmeas_dut vdd vdd_dut 0
+ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
 ren en_src en 1k
 
-* bias stand-ins
-iictrl vdd vctrl {ictrl}
-xdctrl1 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl2 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl3 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl4 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl5 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl6 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl7 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdctrl8 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* I_Control through a cascoded bench source into a stand-in of the ictrl diode
+iin_ctrl vdd ictrl_src {ictrl}
+rin_ctrl vdd ictrl_src 1g
+cin_ctrl vdd ictrl_src 0.2p
+vmeas_ctrl ictrl_src vctrl 0
+xctrl1 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl2 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl3 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl4 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl5 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl6 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl7 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl8 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vbn and vbp lines, 1 uA diodes as in powtri_bias
 ibn vdd vbn 1u
-xdbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ibp vbp 0 1u
-xdbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* integrator stand-in: slow ramps through -I_Control/2, then +I_Control/2
-* v(ramp) in volts is itri_s in uA.
-vramp ramp 0 pwl(0 0 2u {-0.4*ictrl*1e6} 42u {-0.6*ictrl*1e6} 44u {0.4*ictrl*1e6} 84u {0.6*ictrl*1e6} 86u 0)
-bitri itri_s 0 i=v(ramp)*1e-6
-rint itri_s 0 1g
-cint itri_s 0 30f
+* integrator stand-in, sinks itri_s
+* Down to -0.8 I_Control first, so that up starts high, then slowly through each threshold.
+vmeas_in itri_s in_src 0
+iin in_src 0 pwl(0 0 {t0} 0 {t1} {-0.8*ictrl} {t2} {0.4*ictrl} {t3} {0.6*ictrl} {t4} {0.8*ictrl}
++ {t5} {-0.4*ictrl} {t6} {-0.6*ictrl} {t7} {-0.8*ictrl} {tend} {-0.8*ictrl})
+rin in_src 0 1g
+cin in_src 0 0.2p
 
-* DUT and its loads
+* block and its loads
 xdut vdd_dut 0 en vctrl vbn vbp itri_s up sq powtri_schmitt
-cup up 0 20f
-csq sq 0 20f
+cup up 0 10f
+csq sq 0 50f
 
 .control
 set num_threads=1
-set vsup = 1.8
-foreach ic 1u 2u
-  alterparam ictrl = $ic
-  reset
-  let icv = $ic
-  save v(ramp) v(up) v(itri_s) i(vdd_dut)
-  tran 5n 88u
-  let half = $vsup/2
-  meas tran t_dn when v(up)=$&half rise=1
-  meas tran t_up when v(up)=$&half fall=1
-  meas tran vin find v(itri_s) at=1u
-  if t_dn > 0
-    meas tran i_dn find v(ramp) at=t_dn
-    let pct = 100*i_dn*1e-6/icv
-    echo "ith_dn_pct_$ic = $&pct"
+  let icv = @iin_ctrl[dc]
+  let t0 = 10u
+  let t1 = t0 + 0.8*icv/0.5
+  let tend = t0 + 3.2*icv/0.5 + 0.4*icv/0.01 + 2u
+  save v(vdd) v(up) v(itri_s) i(vmeas_in) i(vmeas_ctrl) i(vmeas_dut) v(vctrl)
+  tran 10n $&tend 0 20n
+  let half = v(vdd)[0]/2
+  let t_lower = -1
+  let t_upper = -1
+  meas tran t_upper when v(up)=$&half fall=1 from=$&t1
+  meas tran t_lower when v(up)=$&half rise=1 from=$&t1
+  if t_upper > 0 and t_lower > t_upper
+    * read itri_s 200 ns ahead of each edge, before the switching moves the input node
+    meas tran ictl find i(vmeas_ctrl) at=$&t_upper
+    let t_lower_before = t_lower - 200n
+    let t_upper_before = t_upper - 200n
+    meas tran i_lower find i(vmeas_in) at=$&t_lower_before
+    meas tran i_upper find i(vmeas_in) at=$&t_upper_before
+    meas tran in_min min v(itri_s) from=$&t0 to=$&tend
+    meas tran in_max max v(itri_s) from=$&t0 to=$&tend
+    meas tran idd avg i(vmeas_dut) from=$&t0 to=$&tend
+    let ictrl_ua = ictl*1e6
+    let upper_pct = 100*i_upper/ictl
+    let lower_pct = -100*i_lower/ictl
+    let centre_pct = 50*(i_upper + i_lower)/ictl
+    let in_min_v = in_min
+    let in_max_v = in_max
+    let idd_ua = idd*1e6
+    echo "ictrl_ua = $&ictrl_ua"
+    echo "upper_pct = $&upper_pct"
+    echo "lower_pct = $&lower_pct"
+    echo "centre_pct = $&centre_pct"
+    echo "in_min_v = $&in_min_v"
+    echo "in_max_v = $&in_max_v"
+    echo "idd_ua = $&idd_ua"
+  else
+    echo "thresholds not found"
   end
-  if t_up > 0
-    meas tran i_up find v(ramp) at=t_up
-    let pct = 100*i_up*1e-6/icv
-    echo "ith_up_pct_$ic = $&pct"
-  end
-  meas tran idd_avg avg i(vdd_dut) from=1u to=88u
-  meas tran idd_off find i(vdd_dut) at=0.19u
-  let idd = -idd_avg*1e6
-  let ioff = -idd_off*1e9
-  echo "vin_v_$ic = $&vin"
-  echo "idd_ua_$ic = $&idd"
-  echo "idd_off_na_$ic = $&ioff"
-end
 .endc
 .end
