@@ -32,8 +32,12 @@ check: test
 	@mkdir -p build
 	$(MAKE) --no-print-directory signoff
 
-budget layout pex model datasheet:
+layout pex model datasheet:
 	@echo "make $@: not built yet; it stands as an open item in signoff/pending" >&2; exit 1
+
+budget:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make budget: unknown CORNER '$(CORNER)'; one of: $(CORNERS)" >&2; exit 2;; esac
+	python3 -m powtri.budget --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -39,25 +39,20 @@ xdummy_foot dummy_foot dummy_foot 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.3
 .control
 set num_threads=1
 
-* I_Bias for 100 kHz at this corner, two proportional steps from 2 uA
-set ib = 2e-6
-let count = 0
-while count < 2
-  alterparam ibias = $ib
-  reset
-  save v(sq)
-  tran 50n 160u 0 50n
-  meas tran first when v(sq)=0.9 rise=1 td=40u
-  meas tran last when v(sq)=0.9 rise=5 td=40u
-  let next = $ib*100e3*(last - first)/4
-  set ib = "$&next"
-  let count = count + 1
-end
+* I_Bias for 100 kHz at this corner, one proportional step from 2 uA
+alterparam ibias = 2u
+reset
+save v(sq)
+tran 50n 130u 0 50n
+meas tran first when v(sq)=0.9 rise=1 td=40u
+meas tran last when v(sq)=0.9 rise=5 td=40u
+let next = 2e-6*100e3*(last - first)/4
+set ib = "$&next"
 echo "# I_Bias for 100 kHz: $ib"
 
 * loop gain at the I_Bias for 25 and 200 kHz
-foreach scale 0.25 2
-  let point = $ib*$scale
+foreach multiple 0.25 2
+  let point = $ib*$multiple
   alterparam ibias_ac = $&point
   alterparam inject_v = 1
   alterparam inject_i = 0

@@ -9,38 +9,30 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* I_Bias for 25 kHz at this corner, two proportional steps from 0.5 uA
-set ib = 0.5e-6
-let count = 0
-while count < 2
-  alterparam ibias = $ib
-  alterparam ictrl = 2u
-  reset
-  save v(sq)
-  tran 100n 500u 0 100n
-  meas tran first when v(sq)=0.9 rise=1 td=120u
-  meas tran last when v(sq)=0.9 rise=5 td=120u
-  let next = $ib*25e3*(last - first)/4
-  set ib = "$&next"
-  let count = count + 1
-end
+* I_Bias for 25 kHz at this corner, one proportional step from 0.5 uA at I_Control 2 uA
+alterparam ibias = 0.5u
+alterparam ictrl = 2u
+reset
+save v(sq)
+tran 100n 300u 0 100n
+meas tran first when v(sq)=0.9 rise=1 td=100u
+meas tran last when v(sq)=0.9 rise=4 td=100u
+let next = 0.5e-6*25e3*(last - first)/3
+set ib = "$&next"
 echo "# I_Bias for 25 kHz: $ib"
 
-let control = 0
+* five points at each I_Control, about ten periods each
 foreach ic 1u 2u
-  let control = control + 1
-  let point = 0
-  foreach scale 1 2 4 6 8
-    let point = point + 1
-    let bias = $ib*$scale
+  foreach multiple 1 2 4 6 8
+    let bias = $ib*$multiple
     alterparam ictrl = $ic
     alterparam ibias = $&bias
     reset
-    let stop = 20e-6 + 12/(25e3*$scale)
-    let step = stop/4000
+    let stop = 20e-6 + 10/(25e3*$multiple)
+    let step = stop/3000
     save v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
     tran $&step $&stop 0 $&step
-    wrdata linearity_c{$&control}_b{$&point}.dat v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
+    wrdata linearity_c{$ic}_b{$multiple}.dat v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
   end
 end
 .endc

@@ -9,33 +9,27 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* I_Bias for 25 kHz for this sample, two proportional steps from 0.5 uA
-set ib = 0.5e-6
-let count = 0
-while count < 2
-  alterparam ibias = $ib
-  reset
-  save v(sq)
-  tran 100n 400u 0 100n
-  meas tran first when v(sq)=0.9 rise=1 td=110u
-  meas tran last when v(sq)=0.9 rise=4 td=110u
-  let next = $ib*25e3*(last - first)/3
-  set ib = "$&next"
-  let count = count + 1
-end
+* I_Bias for 25 kHz for this sample, one proportional step from 0.5 uA
+alterparam ibias = 0.5u
+reset
+save v(sq)
+tran 100n 300u 0 100n
+meas tran first when v(sq)=0.9 rise=1 td=100u
+meas tran last when v(sq)=0.9 rise=4 td=100u
+let next = 0.5e-6*25e3*(last - first)/3
+set ib = "$&next"
 echo "# I_Bias for 25 kHz: $ib"
 
-let point = 0
-foreach scale 1 2 4 6 8
-  let point = point + 1
-  let bias = $ib*$scale
+* five short points
+foreach multiple 1 2 4 6 8
+  let bias = $ib*$multiple
   alterparam ibias = $&bias
   reset
-  let stop = 10e-6 + 9/(25e3*$scale)
-  let step = stop/3000
+  let stop = 10e-6 + 9/(25e3*$multiple)
+  let step = stop/2500
   save v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
   tran $&step $&stop 0 $&step
-  wrdata linearity_c1_b{$&point}.dat v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
+  wrdata linearity_c2u_b{$multiple}.dat v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
 end
 .endc
 .end

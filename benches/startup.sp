@@ -11,20 +11,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* I_Bias for 100 kHz at this corner, two proportional steps from 2 uA
-set ib = 2e-6
-let count = 0
-while count < 2
-  alterparam ibias = $ib
-  reset
-  save v(sq)
-  tran 50n 160u 0 50n
-  meas tran first when v(sq)=0.9 rise=1 td=40u
-  meas tran last when v(sq)=0.9 rise=5 td=40u
-  let next = $ib*100e3*(last - first)/4
-  set ib = "$&next"
-  let count = count + 1
-end
+* I_Bias for 100 kHz at this corner, one proportional step from 2 uA
+alterparam ibias = 2u
+reset
+save v(sq)
+tran 50n 130u 0 50n
+meas tran first when v(sq)=0.9 rise=1 td=40u
+meas tran last when v(sq)=0.9 rise=5 td=40u
+let next = 2e-6*100e3*(last - first)/4
+set ib = "$&next"
 echo "# I_Bias for 100 kHz: $ib"
 
 * cases: en at 25, 100 and 200 kHz; 200 kHz at I_Control 1 uA; supply ramp under en; en low for 2 us; I_Bias 5 us after en
@@ -36,18 +31,18 @@ foreach kind 1 2 3 4 5 6 7
   alterparam ton = 2
   alterparam ictrl = 2u
   alterparam tbias = 0
-  let scale = 1
+  let multiple = 1
   let stop = 101u
   if $kind = 1
-    let scale = 0.25
+    let multiple = 0.25
     let stop = 361u
   end
   if $kind = 3
-    let scale = 2
+    let multiple = 2
     let stop = 61u
   end
   if $kind = 4
-    let scale = 2
+    let multiple = 2
     alterparam ictrl = 1u
     let stop = 61u
   end
@@ -66,7 +61,7 @@ foreach kind 1 2 3 4 5 6 7
     alterparam tbias = 6u
     let stop = 106u
   end
-  let bias = $ib*scale
+  let bias = $ib*multiple
   alterparam ibias = $&bias
   reset
   let step = stop/5000

@@ -9,31 +9,26 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* I_Bias for 100 kHz at this corner, two proportional steps from 2 uA
-set ib = 2e-6
-let count = 0
-while count < 2
-  alterparam ibias = $ib
-  reset
-  save v(sq)
-  tran 50n 160u 0 50n
-  meas tran first when v(sq)=0.9 rise=1 td=40u
-  meas tran last when v(sq)=0.9 rise=5 td=40u
-  let next = $ib*100e3*(last - first)/4
-  set ib = "$&next"
-  let count = count + 1
-end
+* I_Bias for 100 kHz at this corner, one proportional step from 2 uA
+alterparam ibias = 2u
+reset
+save v(sq)
+tran 50n 130u 0 50n
+meas tran first when v(sq)=0.9 rise=1 td=40u
+meas tran last when v(sq)=0.9 rise=5 td=40u
+let next = 2e-6*100e3*(last - first)/4
+set ib = "$&next"
 echo "# I_Bias for 100 kHz: $ib"
 
 let point = 0
-foreach scale 0.25 1 2
+foreach multiple 0.25 1 2
   let point = point + 1
-  let bias = $ib*$scale
+  let bias = $ib*$multiple
   foreach volts 1.62 1.98
     alterparam vsupply = $volts
     alterparam ibias = $&bias
     reset
-    let stop = 20e-6 + 12/(100e3*$scale)
+    let stop = 20e-6 + 10/(100e3*$multiple)
     let step = stop/4000
     save v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
     tran $&step $&stop 0 $&step

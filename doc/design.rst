@@ -2,22 +2,25 @@ Design
 ======
 
 powtri closes a relaxation loop between a current-mode integrator and a current-mode Schmitt
-trigger. The Schmitt trigger steers I_Control/80 onto a 20 pF MIM capacitor. An nfet_01v8
-transconductor (W/L = 5/10) reads the capacitor, its drain current less its bias I_T is amplified
-12 times, and the result, itri_s, is compared against +I_Control/2 and -I_Control/2. A matched copy,
-itri_o, plus a DC copy of I_Control leaves the pin as itri.
+trigger. The Schmitt trigger steers a charge current of I_Control/80 onto a 20 pF MIM capacitor.
+An nfet_01v8_lvt pair compares the capacitor with a reference node held at the pair's operating
+point, and its difference current, amplified 12 times, is the triangle current itri_s that the
+Schmitt trigger compares against +I_Control/2 and -I_Control/2. A matched copy, itri_o, plus a DC
+copy of I_Control leaves the pin as itri.
 
 With K = 12, N = 80 and C = 20 pF the loop runs at
 
    f = K·g_m / (2·N·C)
 
-so the frequency follows g_m of the transconductor. The squarer block sets I_T so that
-g_m = I_Bias/(3·ΔV_ref). The plan's ΔV_ref of 25 mV gives 26.7 uS and 100 kHz at I_Bias = 2 uA on
-paper, but the gain stage, the Schmitt delay and the charge-current ratio together take about 13%
-off, so the string is cut to 22.1 mV, which puts the loop at 96.4 kHz at tt on the schematic
-(``make check``). The capacitor
-swings I_Control/(K·g_m), about 6 mV at 100 kHz, around the point where the transconductor carries
-I_T.
+where g_m is that of one pair device at I_T/2. The squarer sets the pair's tail current I_T, and
+its trim loop holds a quarter-size replica of the pair, 12.5 mV apart at tt, at a difference
+current of I_Bias/24, so g_m follows I_Bias at 13.3 uS/uA and f follows I_Bias at 50 kHz/uA. The
+capacitor swings I_Control/(K·g_m), 25 mV p-p at 25 kHz and 3 mV at 200 kHz, around the
+reference node.
+
+We chose the pair over the first cut's single transistor so that I_T and every line that feeds
+it are common mode. The single transistor subtracted up to 21 uA of I_T at one node to find
+±42 nA, and each disturbance of I_T reached the Schmitt input twelve times over.
 
 Blocks
 ------
@@ -29,29 +32,38 @@ Blocks
    * - cell
      - what it contains
    * - ``powtri_bias``
-     - V_GS/R reference at 1 uA on an nfet_01v8_lvt of W/L = 0.42/4, whose V_GS (0.75 V) moves
-       less than 4 mV from -20 to 85 C; 714 kohm of res_high_po; a follower start-up that turns
-       itself off; the bias lines with 1 pF to 2 pF of decoupling each; the ictrl input diode;
-       clamps that turn every line off while en is low. ref_out and ref_in are the loop-break pair of the reference.
+     - V_GS/R reference at 1 uA on an nfet_01v8_lvt, near the zero-temperature-coefficient point
+       of its V_GS, on res_high_po; a follower start-up that turns itself off; the bias lines
+       with 1 pF to 2 pF of decoupling each; the ictrl input diode of eight vctrl units; clamps
+       that turn every line off while en is low. ref_out and ref_in are the loop-break pair of
+       the reference.
    * - ``powtri_squarer``
-     - six-unit ibias input; weak-inversion translinear squarer on nfet_01v8_lvt as the
-       feed-forward part of I_T; trim loop with a half-size replica pair 22.1 mV apart, held at a
-       difference of I_Bias/6 by an integrator on 1 pF, whose trim current is capped at seven vbp
-       units; outputs it and itc. trim_out and
-       trim_in are the loop-break pair of the trim loop.
+     - 24-unit ibias input, one unit of which is the trim reference I_Bias/24; weak-inversion
+       translinear squarer on nfet_01v8_lvt plus a linear term as the feed-forward law; a trim
+       pair that steers a share of the feed-forward current, so I_T runs from 0.6 to 1.6 times
+       it; a replica pair of one unit a side on a tail of I_T/4, chopped by up at its inputs and
+       at the mirror that compares its two diode loads; the trim integrator on 1.35 pF; the tail
+       sink and the I_T/8 copies for the reference and dummy replicas. trim_out and trim_in are
+       the loop-break pair of the trim loop.
    * - ``powtri_integrator``
-     - always-on charge source and sink steered between the capacitor and a dummy node held by a
-       replica diode on itc; transconductor; first mirror (gain 4) and split (3 and 3) into
-       itri_s and itri_o; a catch that compares the capacitor with the dummy node through a
-       dead zone of about 18 mV; a 14 us kick that brings the charge source's gate line to its
-       level after enable. Typed out by ``circuits/powtri_integrator.py``.
+     - always-on charge source and sink, steered at their drains between the capacitor and a
+       dummy node; the pair on the capacitor and the reference node, with a low-Vt mirror load
+       whose output is held at the level of its diode by a booster; a class-A gain stage of 4
+       and 6 into two degenerated common-gate legs, itri_s and itri_o; replicas that hold the
+       reference and dummy nodes; a catch that acts on the gain stage's input beyond about 1.5
+       times the threshold.
    * - ``powtri_capacitor``
      - four 5 pF cap_mim_m3_1 units
    * - ``powtri_schmitt``
-     - pfet_01v8_lvt common-gate input, hysteresis of I_Control switched on the load side,
-       clamped decision node, detector and logic; up and the buffered sq
+     - a low-Vt pfet common-gate input biased by I_Control; I_Control/2 sunk from the decision
+       node at all times and I_Control more steered between the decision node and a held dump
+       node; a cascoded preamplifier with follower clamps on the decision node; a replica second
+       stage; up and the buffered sq
    * - ``powtri_output``
-     - I_Control sink from vctrl and a level-shifted pfet_01v8 diode, mirrored 1:1 to the pin
+     - I_Control sink of eight vctrl units held at vctrl's V_DS, and a level-shifted pfet_01v8
+       diode mirrored 1:1 to the pin in a common-centroid array of four and four.
+       shift_gate is itri_o in the top cell, and the loop-gain bench breaks the diode's loop
+       there.
 
 Conventions between blocks
 --------------------------
@@ -65,20 +77,24 @@ Every current and line below is at the typical corner with I_Bias = I_Control = 
    * - net
      - meaning
    * - vctrl
-     - gate line of the ictrl input diode, eight nfet_01v8 units of W/L = 1/4. A unit on vctrl
-       carries I_Control/8.
+     - gate line of the ictrl input diode, eight nfet_01v8 units of W/L = 4/8. A unit on vctrl
+       carries I_Control/8. Every vctrl copy keeps a drain that moves by no more than a few mV.
    * - vbn, vbp
      - gates of an nfet_01v8 diode of W/L = 2/2 and a pfet_01v8 diode of W/L = 4/2, each at
-       1 uA. vbp sits 1.11 V below vdd, because pfet_01v8 has a threshold near -1 V.
+       about 1 uA
    * - vcn, vcp
-     - cascode gates: an nfet_01v8 diode of W/L = 0.42/8 (0.98 V) and a pfet_01v8_lvt diode of
-       W/L = 1/4 (vdd - 0.85 V), each at 1 uA. PMOS cascodes under vcp are pfet_01v8_lvt.
+     - cascode gates at 0.99 V and at vdd - 0.86 V. PMOS cascodes on vcp are pfet_01v8_lvt.
    * - ia, dvref
      - 1 uA each from the reference into the squarer
-   * - it, itc
-     - I_T sourced by the squarer into the integrator
+   * - tail
+     - drain of the squarer's tail sink, which carries I_T (0.6, 3 and 8 uA at 25, 100 and
+       200 kHz)
+   * - ref, dummy
+     - I_T/8 each from the squarer, into replicas of one pair unit on a W/L = 8/1 low-Vt diode
+       that hold the reference and dummy nodes at the pair's common gate voltage (0.83 V to
+       1.17 V over the range)
    * - up
-     - high steers the charge current into the capacitor
+     - high steers the charge current into the capacitor and swaps the squarer's chopper
    * - itri_s, itri_o
      - the triangle current, positive when it flows out of the Schmitt trigger's (or the output
        block's) input node into the integrator. The Schmitt trigger drives up low above

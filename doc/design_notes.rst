@@ -26,6 +26,12 @@ Longest channel is 20 um
    nfet_01v8, pfet_01v8 and nfet_01v8_lvt have no model bin above L = 20 um, so longer
    devices are series strings of units.
 
+A loop variable named scale
+   A ``foreach scale`` loop in a deck's control section sets ngspice's scale option, which the
+   kit sets to 1e-6 so that W and L read in um. Every device then became a million times larger
+   and a 420 us transient ran for more than ten minutes instead of 40 s. The benches name that
+   variable ``multiple``.
+
 Bias
 ----
 
@@ -227,6 +233,11 @@ vctrl units in weak inversion match poorly
    0.52%, and a four times larger pfet mirror moved it only to 0.47%, so the vctrl units set the
    floor. The design keeps W = 4 um, L = 8 um until every block is rebuilt on one new unit.
 
+Line decoupling kept
+   Without the 1 pF decoupling on vbp, vcp, vbn and vcn the lines settle 0.4 us to 0.8 us after
+   en instead of 2 us to 4 us, but ia then overshoots by 4.5% and decays over more than 15 us at
+   tt. The decoupling stays until the start-up path is reworked.
+
 Second version: squarer and trim loop
 -------------------------------------
 
@@ -265,8 +276,8 @@ Overshoot of I_T after enable
 Leaking inverters
    Minimum-length inverter pfets leaked 37 nA each at ff and 85 C. They are L = 0.5 um now.
 
-Second version: integrator
---------------------------
+Second version: integrator, first cut
+-------------------------------------
 
 Pair output above the load's cascode
    The first cut of the integrator fed the pair's difference current into a low-Vt pfet diode,
@@ -283,6 +294,41 @@ Source and sink strings of different length
 Narrow-width catch copies
    Catch copies of W = 4 um against a W = 1 um diode gave about a quarter of the intended ratio.
    Copies are units of the diode's own size.
+
+Second version: integrator, second cut
+--------------------------------------
+
+Pair load without cascode lost gain at high tail
+   An uncascoded pfet mirror load with a plain common-gate input lost 32% of the gain at a
+   15 uA tail, because the load's g_ds (1.5 uS) was not small against the common-gate device's
+   g_m (4.2 uS). A booster now compares the output node with the mirror's diode node through two
+   sixteenth-size load copies and drives the common-gate gate, which holds them within 1 mV to
+   26 mV of each other and keeps the gain flat within 1.5% from a 0.6 uA to a 15 uA tail at tt
+   (``integrator_gain``). The booster is a local loop whose phase margin has no bench yet.
+
+Replica gate for the common-gate input starved at ss
+   A diode replica for the common-gate gate left two pfet V_SG drops under 1.62 V and put the
+   node at 0.12 V to 0.26 V at ss, which starved the class-A current. The booster replaced it.
+
+Mirror copies at another V_DS
+   An nfet copy of the class-A input at 1.3 V of V_DS read 1.36 times the diode, and the
+   second mirror's copies read 0.95 times at ss. Each diode path now has the same cascode as its
+   copies. Likewise, vctrl units at 0.8 V against 0.3 V of V_DS differ by 3% to 5%, twelve times
+   that at the pins, so every vctrl copy of the gain stage sits at the returns' V_DS.
+
+Split leg gate line
+   The split's common-gate pfet legs need a gate line that tracks their V_SG. A fixed resistor
+   there left the copies in triode at I_Control 1 uA (gain 9.5), a tenth-density replica diode did
+   so at ff, and a copy-density diode left the itri_o leg in triode at ss. A fifth-density diode is
+   used, whose ss and I_Control 1 uA cases were not rerun.
+
+Charge current collapses at ff
+   At ff and 85 C the sink (a string of ten vctrl units) and the source (a 19.25:1 pfet string
+   mirror) carry 5.0 nA and 3.8 nA instead of 25 nA (``integrator_charge``), because long series
+   strings of units in weak inversion lose their current to body effect as the temperature rises.
+   The capacitor then moves too slowly against leakage and the catch, and the whole circuit does
+   not oscillate at ff. Not fixed. The charge current needs a ratio mirror of parallel units
+   whose diodes carry I_Control/8.
 
 Second version: Schmitt trigger
 -------------------------------
@@ -305,3 +351,25 @@ Slow decision on a loaded node
    The first cut of the second version decided in 49 ns to 62 ns at tt and 0.8 nA/ns, 63 ns to
    102 ns at ss, because the decision node carried about 30 fF of threshold pfet drains and the
    preamplifier's gain was only about 17.
+
+Clamp followers as a Miller capacitance
+   In the second cut of the Schmitt trigger the decision was limited by the clamp followers'
+   gate-source capacitance, which acts from the preamplifier's output back onto the decision node,
+   not by the node's own capacitance. Splitting the clamp gates by about 0.25 V with resistors in
+   the preamplifier's load brought the delay to 30 ns to 35 ns at tt and 0.8 nA/ns (45 ns at ss),
+   against 18 ns. A wider split gave 16 ns to 18 ns at tt but made the clamps overlap at ff, where
+   the trigger stopped switching at I_Control 1 uA, so it was backed off. A split that tracks
+   the low-Vt thresholds, or a comparator with no clamp loop, is still needed.
+
+Large pfet line after enable
+   A threshold pfet line large enough for the centre's match (about 15 pF) took more than 10 us
+   to come off vdd at ss. A level-sensing pull-down now runs until the nfet line rises.
+
+Preamplifier cascode on vbn
+   With its cascode gate on vbn the preamplifier's output sat in the cascode's triode region and
+   the gain inside the clamp loop was only about 12. The cascode gate now comes from the nfet
+   line, about 0.85 V, for a gain near 700.
+
+Short-channel logic leaks at ff
+   At L = 0.15 um the up and sq drivers leaked 0.13 uA at ff and 85 C with en low. Every logic
+   device in the block is L = 0.5 um.

@@ -150,6 +150,31 @@ They were checked against the first-cut circuit as noted.
        the model is not built yet and its row is pending.
      - pytest ``test_supply_change_is_a_magnitude_when_frequency_falls``
 
+Status of the cases above in the second version
+-----------------------------------------------
+
+The first and second reviews' cases stand as follows after the second version was built. Each
+figure is from the schematic through ``signoff sim`` or ``signoff run``, as named.
+
+- First review 1, 5 and 13: the squarer is the feed-forward law, and the multiplicative trim
+  holds the replica pair with 36 dB to 51 dB of loop gain at every corner (``squarer_gmloop``).
+  The tuning curve at tt and I_Control 2 uA reads 24.0, 94.9 and 186.9 kHz at I_Bias 0.5, 2
+  and 4 uA (``tune``). The ff corner does not oscillate (``integrator-ff`` in the pending list).
+- First review 2 and 22: the Schmitt delay is 30 ns to 35 ns at tt and 0.8 nA/ns against 18 ns
+  (``schmitt_delay``), and stays pending.
+- First review 3: the split is two degenerated common-gate legs, but the gain stage's delay is
+  60 ns to 165 ns (``integrator_gain``), pending.
+- First review 4: the source and sink are always on and steered, losing 0.15 fC to 0.21 fC an
+  edge at tt (``integrator_charge``), against 0.1 fC.
+- First review 6 and second review 4: the catch acts on the gain stage's input at about 1.5
+  times the threshold; it brings the capacitor in within 6 us to 21 us and fails at ff.
+- First review 9 and second review 3: the output copy's DC copy reads 2.38% at 3 sigma and the
+  split 1.3% at balance, both pending.
+- Second review 1 and 2: the replica is chopped, and the benches find their own I_Bias for 25,
+  100 and 200 kHz at every corner.
+- Second review 5: the three blocks to be drawn have configurations of kind analog whose rows run
+  on the schematic until the layouts exist; duty and centre stay on the pending list.
+
 Review of the first cut
 -----------------------
 

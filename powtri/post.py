@@ -106,15 +106,15 @@ def post_linearity(run_dir, expected=10):
     if len(paths) != expected:
         raise DataError(f"expected {expected} linearity cases, found {len(paths)}")
     for path in paths:
-        match = re.search(r"linearity_c(\d+)_b(\d+)\.dat$", path)
+        match = re.search(r"linearity_c([0-9.]+u)_b([0-9.]+)\.dat$", path)
         if not match:
-            raise DataError(f"{path}: name is not linearity_cN_bN.dat")
+            raise DataError(f"{path}: name is not linearity_cCONTROL_bSCALE.dat")
         steady = _steady(_waveform(path))
         groups.setdefault(match.group(1), []).append((steady["ibias"], steady["freq"]))
     for key in sorted(groups):
         bias, freq = np.array(sorted(groups[key])).T
         for ib, f in zip(bias, freq):
-            print(f"# c{key} ibias_ua {ib * 1e6:.4g} freq_khz {f / 1e3:.5g}")
+            print(f"# I_Control {key} ibias_ua {ib * 1e6:.4g} freq_khz {f / 1e3:.5g}")
         _print("linearity_pct", measure.linearity(bias, freq))
 
 

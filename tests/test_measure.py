@@ -3,7 +3,7 @@ import os
 import numpy as np
 import pytest
 
-from powtri import measure, post
+from powtri import budget, measure, post
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -166,13 +166,36 @@ def test_linearity_mc_reads_five_points(tmp_path, capsys):
     freq = 50e9 * bias
     freq[0] *= 1.04
     for point, (ib, f) in enumerate(zip(bias, freq), start=1):
-        write_point(tmp_path / f"linearity_c1_b{point}.dat", ib, f)
+        write_point(tmp_path / f"linearity_c2u_b{point}.dat", ib, f)
     values = figures(capsys, post.post_linearity_mc, str(tmp_path))
     assert values["linearity_pct"] == [pytest.approx(1.876, abs=0.02)]
 
 
 def test_linearity_mc_fails_on_a_missing_point(tmp_path):
     for point, ib in enumerate([0.5e-6, 1e-6, 2e-6, 3e-6], start=1):
-        write_point(tmp_path / f"linearity_c1_b{point}.dat", ib, 50e9 * ib)
+        write_point(tmp_path / f"linearity_c2u_b{point}.dat", ib, 50e9 * ib)
     with pytest.raises(post.DataError):
         post.post_linearity_mc(str(tmp_path))
+
+
+# error budget terms
+
+def test_delay_term_grows_with_frequency():
+    assert budget.delay_error(25e3, 100e-9) == pytest.approx(-100 * 0.01 / 1.01)
+    assert budget.delay_error(200e3, 100e-9) == pytest.approx(-100 * 0.08 / 1.08)
+
+
+def test_delay_law_recovers_its_trip_charge():
+    t_zero, charge = 5e-9, 0.2e-15
+    fast = t_zero + np.sqrt(2 * charge / 0.8)
+    slow = t_zero + np.sqrt(2 * charge / 0.1)
+    found = budget.schmitt_delay_law(fast, slow, 0.8, 0.1)
+    assert found[0] == pytest.approx(t_zero, rel=1e-6)
+    assert found[1] == pytest.approx(charge, rel=1e-6)
+    swapped = budget.schmitt_delay_law(slow, fast, 0.1, 0.8)
+    assert swapped[1] == pytest.approx(charge, rel=1e-6)
+
+
+def test_budget_fails_on_a_missing_figure():
+    with pytest.raises(budget.BudgetError):
+        budget.need({"match_pct": [0.3]}, "charge_fc", "integrator_charge")

@@ -20,8 +20,8 @@ xdv dvref 0 0 sky130_fd_pr__res_high_po w=1 l=60
 itail vdd tail_ref dc {itail}
 rtail vdd tail_ref 1g
 ctail vdd tail_ref 0.2p
-xtail_ref tail_ref tail_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail tail tail_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail_ref tail_ref tail_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail tail tail_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 iref vdd ref dc {itail/8}
 rref vdd ref 1g
 cref vdd ref 0.2p
@@ -41,28 +41,34 @@ vforce_control force_control 0 pwl(0 1 1.2u 1 1.201u 0)
 vforce force 0 dc 0
 .model force sw(vt=0.5 vh=0.1 ron=1k roff=1e15)
 
-* outputs held at 0.9 V
-vs itri_s 0 0.9
-vo itri_o 0 0.9
+* outputs held where the Schmitt trigger and the output copy hold them
+vs itri_s 0 0.65
+vo itri_o 0 {vdd-0.8}
 
 xintegrator vddi 0 en up vctrl tail ref dummy vbn vbp vcn vcp cap itri_s itri_o powtri_integrator
 
 .control
 set num_threads=1
-save all @m.xintegrator.xlow_drive1.msky130_fd_pr__pfet_01v8[id] @m.xintegrator.xhigh_drive1.msky130_fd_pr__nfet_01v8[id]
+save all @m.xintegrator.xlow_drive1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xintegrator.xhigh_drive1.msky130_fd_pr__nfet_01v8[id]
 op
 let ictl = @iictrl[dc]
 set ictls = $&ictl
 set vdds = $&v(vdd)
 
 * from vss with up high, at the tail for 25, 100 and 200 kHz
-foreach khz 25 100 200
+foreach khz 12 25 100 200 300
   let it = 0.6u
+  if $khz = 12
+    let it = 0.3u
+  end
   if $khz = 100
     let it = 3u
   end
   if $khz = 200
     let it = 9u
+  end
+  if $khz = 300
+    let it = 15u
   end
   let it8 = it/8
   alter itail dc = $&it
@@ -74,7 +80,7 @@ foreach khz 25 100 200
   meas tran tin when ts=edge rise=1
   let catch_us = tin*1e6 - 1
   echo "catch_us_$khz = $&catch_us"
-  let catch = -24*@m.xintegrator.xlow_drive1.msky130_fd_pr__pfet_01v8[id] - 4*@m.xintegrator.xhigh_drive1.msky130_fd_pr__nfet_01v8[id]
+  let catch = -9*@m.xintegrator.xlow_drive1.msky130_fd_pr__pfet_01v8_lvt[id] - 12*@m.xintegrator.xhigh_drive1.msky130_fd_pr__nfet_01v8[id]
   meas tran tmid when ts=0 rise=1
   meas tran catch_mid find catch at=tmid
   let catch_na = catch_mid*1e9

@@ -20,8 +20,8 @@ xdv dvref 0 0 sky130_fd_pr__res_high_po w=1 l=60
 itail vdd tail_ref {itail}
 rtail vdd tail_ref 1g
 ctail vdd tail_ref 0.2p
-xtail_ref tail_ref tail_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail tail tail_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail_ref tail_ref tail_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail tail tail_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 iref vdd ref {itail/8}
 rref vdd ref 1g
 cref vdd ref 0.2p
@@ -40,9 +40,9 @@ shold cap_top ref hold_control 0 hold
 vhold hold_control 0 pwl(0 1 19.9u 1 20u 0)
 .model hold sw(vt=0.5 vh=0.1 ron=1k roff=1e15)
 
-* outputs held at 0.9 V
-vs itri_s 0 0.9
-vo itri_o 0 0.9
+* outputs held where the Schmitt trigger and the output copy hold them
+vs itri_s 0 0.65
+vo itri_o 0 {vdd-0.8}
 
 xintegrator vddi 0 en up vctrl tail ref dummy vbn vbp vcn vcp cap itri_s itri_o powtri_integrator
 

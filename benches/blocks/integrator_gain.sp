@@ -1,4 +1,4 @@
-integrator pair g_m, gain to both outputs, split match, offset, delay and tail step
+integrator pair g_m, gain to both outputs, chord gain, split match, offset, delay and tail step
 .include circuits/powtri.spice
 .param vdd=1.8 ictrl=2u itail=3u
 
@@ -21,8 +21,8 @@ itail vdd tail_ref dc {itail}
 istep vdd tail_ref pulse(0 {itail*0.01} 30u 10n 10n 1 2)
 rtail vdd tail_ref 1g
 ctail vdd tail_ref 0.2p
-xtail_ref tail_ref tail_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail tail tail_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail_ref tail_ref tail_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail tail tail_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 iref vdd ref {itail/8}
 rref vdd ref 1g
 cref vdd ref 0.2p
@@ -36,9 +36,9 @@ rup up_source up 1k
 vcap cap ramp 0.9
 vramp ramp 0 pwl(0 0 1u 0 11u 12m 12u 12m 22u 0)
 
-* outputs held at 0.9 V
-vs itri_s 0 0.9
-vo itri_o 0 0.9
+* outputs held where the Schmitt trigger and the output copy hold them
+vs itri_s 0 0.65
+vo itri_o 0 {vdd-0.8}
 
 xintegrator vddi 0 en up vctrl tail ref dummy vbn vbp vcn vcp cap itri_s itri_o powtri_integrator
 
@@ -49,14 +49,17 @@ op
 let ictl = @iictrl[dc]
 set ictls = $&ictl
 
-* g_m of one pair device at the tail for 25, 100 and 200 kHz
-foreach khz 25 100 200
+* g_m of one pair device at the tails for 25, 100 and 200 kHz, and the largest trimmed tail
+foreach khz 25 100 200 300
   let it = 0.6u
   if $khz = 100
     let it = 3u
   end
   if $khz = 200
     let it = 9u
+  end
+  if $khz = 300
+    let it = 15u
   end
   let it8 = it/8
   alter itail dc = $&it
@@ -67,17 +70,47 @@ foreach khz 25 100 200
   let hi = v(ref) + 0.06
   set los = $&lo
   set his = $&hi
-  dc vcap $los $his 0.0003
+  set vrs = $&v(ref)
+  dc vcap $los $his 0.0002
   let idiff = 4*(@m.xintegrator.xpair_c1.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xintegrator.xpair_r1.msky130_fd_pr__nfet_01v8_lvt[id])
   let gm = deriv(idiff)
   let ts = -i(vs)
+  let to = -i(vo)
+  let gs = deriv(ts)/deriv(idiff)
+  let go = deriv(to)/deriv(idiff)
+  let half = 0.5*$ictls
   meas dc vbal when ts=0
   meas dc gmbal find gm at=vbal
+  meas dc gain_s find gs at=vbal
+  meas dc gain_o find go at=vbal
+  meas dc vhigh when ts=half
+  meas dc vlow when ts=-half
+  meas dc dhigh find idiff at=vhigh
+  meas dc dlow find idiff at=vlow
+  meas dc ohigh find to at=vhigh
+  meas dc olow find to at=vlow
+  meas dc offset find ts at=$vrs
+  meas dc toffset find to at=$vrs
   let gm_us = gmbal*1e6
+  let chord_s = 2*half/(dhigh - dlow)
+  let chord_o = (ohigh - olow)/(dhigh - dlow)
+  let chord_err = 100*(chord_s/gain_s - 1)
+  let chord_o_err = 100*(chord_o/gain_o - 1)
+  let offset_pct = 100*offset/$ictls
+  let split_pct = 100*(offset - toffset)/$ictls
+  let window_mv = 1000*(vhigh - vlow)
   echo "gm_us_$khz = $&gm_us"
+  echo "gain_s_$khz = $&gain_s"
+  echo "gain_o_$khz = $&gain_o"
+  echo "chord_s_$khz = $&chord_s"
+  echo "chord_err_pct_$khz = $&chord_err"
+  echo "chord_o_err_pct_$khz = $&chord_o_err"
+  echo "offset_pct_$khz = $&offset_pct"
+  echo "split_pct_$khz = $&split_pct"
+  echo "window_mv_$khz = $&window_mv"
 end
 
-* gain, split and offset at 100 kHz
+* tail step of 1% at 30 us, capacitor at balance, 100 kHz tail
 alter itail dc = 3u
 alter iref dc = 0.375u
 alter idummy dc = 0.375u
@@ -86,33 +119,9 @@ let lo = v(ref) - 0.06
 let hi = v(ref) + 0.06
 set los = $&lo
 set his = $&hi
-set vrs = $&v(ref)
-dc vcap $los $his 0.0003
-let idiff = 4*(@m.xintegrator.xpair_c1.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xintegrator.xpair_r1.msky130_fd_pr__nfet_01v8_lvt[id])
+dc vcap $los $his 0.0002
 let ts = -i(vs)
-let to = -i(vo)
-let gs = deriv(ts)/deriv(idiff)
-let go = deriv(to)/deriv(idiff)
 meas dc vbal when ts=0
-meas dc gain_s find gs at=vbal
-meas dc gain_o find go at=vbal
-meas dc offset find ts at=$vrs
-meas dc toff find to at=$vrs
-meas dc vup when ts=1u
-meas dc vdn when ts=-1u
-echo "gain_s = $&gain_s"
-echo "gain_o = $&gain_o"
-let offset_pct = 100*offset/$ictls
-echo "offset_pct = $&offset_pct"
-let balance_mv = 1000*(vbal - $vrs)
-echo "balance_mv = $&balance_mv"
-let split = 100*(ts - to)/$ictls
-meas dc split_pct find split at=vbal
-echo "split_pct = $&split_pct"
-let splitmax = vecmax(abs(split))
-echo "split_max_pct = $&splitmax"
-
-* tail step of 1% at 30 us, capacitor at balance
 set vbals = $&vbal
 alter vcap dc = $vbals
 tran 5n 40u 25u
@@ -135,8 +144,7 @@ let lo = v(ref) - 0.06
 let hi = v(ref) + 0.06
 set los = $&lo
 set his = $&hi
-alter vcap dc = 0.9
-dc vcap $los $his 0.0002
+dc vcap $los $his 0.0001
 let ts = -i(vs)
 let half = 0.5*$ictls
 meas dc vbal when ts=0

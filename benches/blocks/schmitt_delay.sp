@@ -43,13 +43,16 @@ csq sq 0 50f
 
 .control
 set num_threads=1
-foreach case 1 2
+* I_Control 1 uA at 200 kHz, 2 uA at 200 kHz, 2 uA at 25 kHz
+foreach case 1 2 3
+  set ic = 2u
+  set sl = 0.8
   if $case = 1
     set ic = 1u
     set sl = 0.4
-  else
-    set ic = 2u
-    set sl = 0.8
+  end
+  if $case = 3
+    set sl = 0.1
   end
   alterparam ictrl = $ic
   alterparam slope = $sl

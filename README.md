@@ -2,29 +2,31 @@
 
 powtri is a current-mode triangle generator for SKY130 at 1.8 V. A SerDes PLL takes its triangle
 output current (itri) as the frequency-deviation profile of its spread-spectrum clock. I_Bias sets
-the frequency linearly, from 25 kHz at 0.5 uA to 200 kHz at 4 uA, through a MOS translinear squarer
-and a g_m trim loop. I_Control (1 to 2 uA) sets the peak-to-peak current on its own. The square
-wave sq is high while the triangle rises.
+the frequency linearly, from 25 kHz at about 0.5 uA to 200 kHz at about 4 uA, through a MOS
+translinear squarer and a g_m trim loop. I_Control (1 to 2 uA) sets the peak-to-peak current on
+its own. The square wave sq is high while the triangle rises.
 
 The design is a squarer-linearised current-mode relaxation loop. A current-mode Schmitt trigger
-steers I_Control/80 onto a 20 pF MIM capacitor. An NMOS transconductor reads the capacitor, and its
-drain current, less its bias I_T and amplified 12 times, is the triangle current that the Schmitt
-trigger compares against +I_Control/2 and -I_Control/2. The frequency is f = K·g_m/(2·N·C) with
-K = 12 and N = 80. The trim loop holds a replica pair of the transconductor, 25 mV apart, at a
-difference current of I_Bias/3, so g_m follows I_Bias.
+steers I_Control/80 onto a 20 pF MIM capacitor. An nfet_01v8_lvt pair compares the capacitor with
+a reference node held at the pair's operating point, and its difference current, amplified 12
+times, is the triangle current that the Schmitt trigger compares against +I_Control/2 and
+-I_Control/2. The frequency is f = K·g_m/(2·N·C) with K = 12 and N = 80. The pair's tail current
+I_T comes from the squarer, whose trim loop holds a quarter-size replica of the pair, 12.5 mV apart
+and chopped by the square wave, at a difference current of I_Bias/24, so g_m follows I_Bias.
 
 ```
             ibias                          ictrl
               |                              |
    +----------v-----------+        +---------v----------+
    | powtri_squarer       |  ia,   | powtri_bias        |  vctrl, vbn, vbp,
-   | squarer + trim loop  |<-------| V_GS/R reference,  |  vcn, vcp to every block
-   +----------+-----------+ dvref  | start-up, en       |
-              | it, itc (I_T)      +--------------------+
-   +----------v--------------------------------+
-   | powtri_integrator                         |      +------------------+
-   | charge source/sink, transconductor,       |<-----| powtri_schmitt   |--> sq
-   | gain 12 and split, catch                  |  up  | current Schmitt  |
+   | squarer, replica     |<-------| V_GS/R reference,  |  vcn, vcp to every block
+   | pair and trim loop   | dvref  | start-up, en       |
+   +----------+-----------+        +--------------------+
+              | tail (I_T), ref and dummy (I_T/8)      ^ up (chopper)
+   +----------v--------------------------------+      +------------------+
+   | powtri_integrator                         |      | powtri_schmitt   |--> sq
+   | charge steering, pair on cap and ref,     |<-----| current Schmitt  |
+   | gain 12 and split, catch                  |  up  | trigger          |
    +----+----------------+----------------+----+      +--------^---------+
         | cap            | itri_o         | itri_s             |
    +----v-----------+    |                +--------------------+
@@ -40,7 +42,7 @@ difference current of I_Bias/3, so g_m follows I_Bias.
 | vdd | supply | 1.62 to 1.98 V | one domain |
 | vss | ground | 0 V | |
 | en | input | CMOS 1.8 V | high runs the generator; low stops it, itri goes to zero and sq low |
-| ibias | current into the pin | 0.5 to 4 uA | 2 uA for 100 kHz at the typical corner |
+| ibias | current into the pin | 0.35 to 5.5 uA | 2 uA for about 100 kHz at the typical corner; 25 and 200 kHz lie inside the range at every corner |
 | ictrl | current into the pin | 1 to 2 uA | sets the amplitude |
 | itri | current out of the pin | I_Control ± I_Control/2 | into the PLL's diode-connected NMOS, 0.3 V to vdd - 0.55 V |
 | sq | output | CMOS 1.8 V | up to 50 fF |
@@ -82,18 +84,18 @@ power and the mismatch rows are not met yet; `signoff/pending` says why for each
 
 ## Using it
 
-Two commands do all the set-up:
-
 | command | what it does |
 |---|---|
-| `make bench CASE=tune IBIAS=2u ICTRL=2u CORNER=ss TEMP=-20` | one testbench at one corner through `signoff sim`; tune prints frequency, duty, p-p and centre offset. `make bench` alone runs tune at tt. CASE is one of tune, power, linearity, drift, supply, startup, biasstart, biasloop, gmloop; CORNER is tt, ss or ff. |
+| `make bench CASE=tune IBIAS=2u ICTRL=2u CORNER=ss TEMP=-20` | one testbench at one corner through `signoff sim`; tune prints frequency, duty, p-p and centre offset. `make bench` alone runs tune at tt. CASE is one of tune, power, linearity, linearity_mc, drift, supply, startup, biasstart, biasloop, gmloop; CORNER is tt, ss or ff. |
 | `make check` | the test command: pytest on the measurement package, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` |
+| `make blocks CORNER=ss` | every block bench of `benches/blocks/` through `signoff sim` at one corner, each printing its own figures |
+| `make budget CORNER=tt` | the error budget from the block benches: the delay, offset, lost-charge and trim terms of the frequency at five points from 25 to 200 kHz with the linearity they leave, and each block's share of the supply change from 1.62 V to 1.98 V, beside the last sign-off run's figures |
+| `make crossings` | the linearity, supply and start-up benches and every block bench at three crossings of the specification's ranges (`benches/crossings.toml`), outside sign-off |
 
-`make blocks CORNER=ss` runs the block benches of `benches/blocks/` (squarer transfer and trim loop,
-transconductor g_m from 0.3 to 21 uA, charge source and sink, gain-stage split, catch, Schmitt
-thresholds and delay under the real ramp, output copy) in plain ngspice at one corner and prints
-their figures. `make budget`, `make layout`, `make pex`, `make model` and `make datasheet` are not
-built yet. Each stops with a message and stands in `signoff/pending`.
+The whole-circuit benches find their own I_Bias for 25 or 100 kHz at their corner by two
+proportional steps, so 25 and 200 kHz are reached at every corner whatever the spread of K'.
+`make layout`, `make pex`, `make model` and `make datasheet` are not built yet. Each stops with a
+message and stands in `signoff/pending`.
 
 The project needs `signoff`, the sign-off command installed on the design machine, with ngspice 45
 and the sky130A kit under `$PDK_ROOT`. `signoff run` ends in one verdict line, and only SIGNOFF PASS
@@ -104,9 +106,9 @@ prints. Python 3 with numpy, scipy and pytest runs the measurements (`pip instal
 
 | folder | contents |
 |---|---|
-| `circuits/` | one hand-written SPICE subcircuit a block, and the top cell `powtri`. The integrator is typed out by `circuits/powtri_integrator.py`. |
-| `benches/` | the ngspice testbenches under sign-off, their shared fixture, and block benches in `benches/blocks/` |
-| `powtri/` | the measurement package: frequency, duty, p-p, centre, linearity, start-up, drift and supply from the vectors each bench writes |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases; `tests/cases/` holds synthetic waveforms written by `tests/cases/make_cases.py` |
+| `circuits/` | one hand-written SPICE subcircuit a block, and the top cell `powtri` |
+| `benches/` | the ngspice testbenches under sign-off, their shared fixture, the block benches in `benches/blocks/` and the crossings configuration |
+| `powtri/` | the measurement package (frequency, duty, p-p, centre, linearity, start-up, drift and supply from the vectors each bench writes) and the error budget |
+| `signoff/` | the sign-off configurations (the whole circuit, and the three blocks to be drawn), the locked limits and the pending list |
+| `tests/` | pytest cases; `tests/cases/` holds synthetic waveforms written by `tests/cases/make_cases.py`, and `tests/faults/` the planted faults |
 | `doc/` | the design and its block conventions, the design review and the design notes |
