@@ -20,12 +20,12 @@ let next = 0.5e-6*25e3*(last - first)/3
 set ib = "$&next"
 echo "# I_Bias for 25 kHz: $ib"
 
-* five short points
+* five short points, twelve periods each
 foreach multiple 1 2 4 6 8
   let bias = $ib*$multiple
   alterparam ibias = $&bias
   reset
-  let stop = 10e-6 + 9/(25e3*$multiple)
+  let stop = 10e-6 + 12/(25e3*$multiple)
   let step = stop/2500
   save v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
   tran $&step $&stop 0 $&step

@@ -20,9 +20,7 @@ let next = 2e-6*100e3*(last - first)/4
 set ib = "$&next"
 echo "# I_Bias for 100 kHz: $ib"
 
-let point = 0
 foreach multiple 0.25 1 2
-  let point = point + 1
   let bias = $ib*$multiple
   foreach volts 1.62 1.98
     alterparam vsupply = $volts
@@ -32,7 +30,7 @@ foreach multiple 0.25 1 2
     let step = stop/4000
     save v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
     tran $&step $&stop 0 $&step
-    wrdata supply_b{$&point}_{$volts}.dat v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
+    wrdata supply_b{$multiple}_{$volts}.dat v(sq) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)
   end
 end
 .endc

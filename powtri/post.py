@@ -130,9 +130,9 @@ def post_drift(run_dir):
 def post_supply(run_dir):
     cases = {}
     for path in _cases(run_dir, "supply"):
-        match = re.search(r"supply_b(\d+)_([0-9.]+)\.dat$", path)
+        match = re.search(r"supply_b([0-9.]+)_([0-9.]+)\.dat$", path)
         if not match:
-            raise DataError(f"{path}: name is not supply_bN_VOLTS.dat")
+            raise DataError(f"{path}: name is not supply_bMULTIPLE_VOLTS.dat")
         volts = float(match.group(2))
         cases.setdefault(match.group(1), {})[volts] = _steady(_waveform(path))["freq"]
     for key in sorted(cases):

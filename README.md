@@ -49,38 +49,44 @@ and chopped by the square wave, at a difference current of I_Bias/24, so g_m fol
 
 ## Results
 
-Every figure below comes from `make check`, which runs `signoff run signoff/powtri.toml` on the
-schematic netlists of all six blocks (kit transistors, junction areas and estimated wire loads) at
-the tt, ss and ff corners of the limits, with 30 fixed-seed mismatch samples at tt for duty and
-centre offset. No figure comes from an extracted layout or from the model, which are not built yet.
-The table is signoff's own `spec/table.md` of that run. The verdict of that run is SIGNOFF OPEN:
-every row that is not met stands in `signoff/pending` with its reason.
+Every figure below comes from `signoff run signoff/powtri.toml`, run before this landing on the
+schematic netlists of all six blocks (kit transistors, junction areas and estimated wire loads)
+at the tt, ss and ff corners of the limits, with 30 fixed-seed mismatch samples at tt for duty,
+centre offset and linearity. No figure comes from an extracted layout or from the model, which
+are not built yet. The table is signoff's own `spec/table.md` of that run, whose verdict was
+SIGNOFF FAIL only because three failing rows were missing from `signoff/pending` and one met row
+was still in it. The list now holds every row that is not met, with its reason, and `make check`
+prints it. After that run the supply bench's point counter and the length of the mismatch
+linearity points were corrected, so those two rows may read differently in the next run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency deviation from the best-fit line, I_Bias 0.5 to 4 uA (25 to 200 kHz), I_Control 1 and 2 uA | at most 3 |  | % |  |  |  | not measured |
-| Frequency drift at 100 kHz, -20 C and 85 C against 27 C | at least -15, at most 15 | -22.372 | % | ff | -22.372 | 17.898 | missed on the schematic |
+| Frequency deviation from the best-fit line, I_Bias over 8:1 from the value for 25 kHz at each corner, I_Control 1 and 2 uA | at most 3 |  | % |  |  |  | not measured |
+| Frequency deviation from the best-fit line at 3 sigma mismatch, five points over 8:1 at I_Control 2 uA, typical corner | at most 3 |  | % |  |  |  | not measured |
+| Frequency drift at 100 kHz, -20 C and 85 C against 27 C | at least -15, at most 15 |  | % |  |  |  | not measured |
 | Square-wave duty at 3 sigma mismatch, extracted core | at least 48.5, at most 51.5 |  | % |  |  |  | not measured |
 | Triangle centre offset in % of peak-to-peak at 3 sigma mismatch, before trim, extracted core | at least -3, at most 3 |  | % |  |  |  | not measured |
 | Frequency change from 1.62 V to 1.98 V | at most 2 |  | % |  |  |  | not measured |
-| Supply power at 1.8 V, 100 kHz, I_Control 2 uA, bench currents included | at most 80 | 86.623 | uW | tt | 86.623 | 86.623 | missed on the schematic |
-| Periods from enable, or from a supply ramp under enable, to steady oscillation | at most 3 | 12.507 |  | ff | 1.5107 | 12.507 | missed on the schematic |
+| Supply power at 1.8 V, 100 kHz, I_Control 2 uA, bench currents included | at most 80 | 76.244 | uW | tt | 76.244 | 76.244 | met on the schematic |
+| Periods from enable, or from a supply ramp under enable, to steady oscillation | at most 3 |  |  |  |  |  | not measured |
 | Verilog-A model frequency against the transistors over the tuning range | at most 3 |  | % |  |  |  | not measured |
-| Frequency at I_Bias 2 uA, typical corner | at least 90, at most 110 | 96.433 | kHz | tt | 96.433 | 96.433 | met on the schematic |
-| Frequency at I_Bias 2 uA, every corner | at least 50, at most 200 | 89.286 | kHz | ss | 89.286 | 105.75 | met on the schematic |
-| Triangle peak-to-peak error against I_Control 2 uA, typical corner | at least -10, at most 10 | -0.9973 | % | tt | -0.9973 | -0.9973 | met on the schematic |
-| Triangle peak-to-peak error against I_Control 2 uA, every corner | at least -15, at most 15 | -2.6224 | % | ff | -2.6224 | -0.9973 | met on the schematic |
-| Reference current within 2% of final after a 100 us supply ramp or enable | at most 20 | 0.56697 | us | ss | 0 | 0.56697 | met on the schematic |
+| Frequency at I_Bias 2 uA, typical corner | at least 90, at most 110 | 94.924 | kHz | tt | 94.924 | 94.924 | met on the schematic |
+| Frequency at I_Bias 2 uA, every corner, so that 25 and 200 kHz lie within I_Bias 0.4 to 5 uA | at least 80, at most 125 |  | kHz |  |  |  | not measured |
+| Triangle peak-to-peak error against I_Control 2 uA, typical corner | at least -10, at most 10 | -4.982 | % | tt | -4.982 | -4.982 | met on the schematic |
+| Triangle peak-to-peak error against I_Control 2 uA, every corner | at least -15, at most 15 |  | % |  |  |  | not measured |
+| Reference current within 2% of final after a 100 us supply ramp or enable | at most 20 | 0.58166 | us | ss | 0 | 0.58166 | met on the schematic |
 | Phase margin of the reference loop | at least 45 | 87.292 | deg | tt | 87.292 | 90.09 | met on the schematic |
-| Phase margin of the transconductance trim loop, I_Bias 0.5 and 4 uA | at least 45 |  | deg |  |  |  | not measured |
+| Phase margin of the transconductance trim loop, at the I_Bias for 25 and 200 kHz | at least 45 |  | deg |  |  |  | not measured |
 | Frequency deviation from the best-fit line, stretch | at most 1 |  | % |  |  |  | not measured (stretch) |
-| Frequency drift at 100 kHz, stretch | at least -8, at most 8 | -22.372 | % | ff | -22.372 | 17.898 | missed on the schematic (stretch) |
+| Frequency drift at 100 kHz, stretch | at least -8, at most 8 |  | % |  |  |  | not measured (stretch) |
 
-The first cut meets its main function at every corner (96 kHz at tt against 90 to 110 kHz, and the
-amplitude within 2.7% everywhere) and the reference's start-up and stability rows. The trim loop
-has 67 to 72 degrees of margin at I_Bias 0.5 uA, but at 4 uA its trim current sits on its cap and
-the loop gain never crosses 0 dB, so that row has no value. Linearity, drift at ff, supply, start-up,
-power and the mismatch rows are not met yet; `signoff/pending` says why for each.
+The second version meets its main function at tt (94.9 kHz at I_Bias 2 uA, p-p within 5%), the
+power row (76.2 uW) and the reference's start-up and stability rows. In the same run linearity
+reads 2.48% and 2.03% at tt (I_Control 1 and 2 uA, met there) and 0.41% and 5.52% at ss, the trim
+loop has 116 to 126 degrees at tt and ss, and drift at ss is +9.5% and -8.2%; these rows have no
+value at ff, so the table shows them as not measured. At ff and at 85 C the charge current of the integrator collapses and the loop
+does not oscillate, which leaves most rows without a value there. Under mismatch at tt the loop
+stops in about half of the samples. `signoff/pending` says why for each row.
 
 ## Using it
 
