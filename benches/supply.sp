@@ -22,9 +22,10 @@ echo "# I_Bias for 100 kHz: $ib"
 
 foreach multiple 0.25 1 2
   let bias = $ib*$multiple
+  set point = "$&bias"
   foreach volts 1.62 1.98
     alterparam vsupply = $volts
-    alterparam ibias = $&bias
+    alterparam ibias = $point
     reset
     let stop = 20e-6 + 10/(100e3*$multiple)
     let step = stop/4000

@@ -56,8 +56,8 @@ centre offset and linearity. No figure comes from an extracted layout or from th
 are not built yet. The table is signoff's own `spec/table.md` of that run, whose verdict was
 SIGNOFF FAIL only because three failing rows were missing from `signoff/pending` and one met row
 was still in it. The list now holds every row that is not met, with its reason, and `make check`
-prints it. After that run the supply bench's point counter and the length of the mismatch
-linearity points were corrected, so those two rows may read differently in the next run.
+prints it. After that run the supply bench was corrected to keep its bias value between the two supplies,
+and rerun at tt alone (1.19% to 5.60%), so its row reads differently in the next run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
