@@ -11,7 +11,7 @@ CASES := tune power linearity linearity_mc drift supply startup biasstart biaslo
 CORNERS := tt ss ff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: bench check test signoff blocks crossings budget layout pex model datasheet clean
+.PHONY: bench check test signoff blocks crossings budget layout layout-png pex model datasheet clean
 
 bench:
 	@case " $(CASES) " in *" $(CASE) "*) ;; *) echo "make bench: unknown CASE '$(CASE)'; one of: $(CASES)" >&2; exit 2;; esac
@@ -28,12 +28,38 @@ signoff:
 	done; \
 	echo; echo "Open items (signoff/pending):"; grep -v '^\s*$$' signoff/pending; exit $$status
 
-check: test
+check: test layout
 	@mkdir -p build
 	$(MAKE) --no-print-directory signoff
 
-layout pex model datasheet:
+model datasheet:
 	@echo "make $@: not built yet; it stands as an open item in signoff/pending" >&2; exit 1
+
+# drawn blocks, each from its own Magic script; only the scripts are committed
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@test -f "$(MAGICRC)" || { echo "make layout: no sky130A magicrc under PDK_ROOT='$(PDK_ROOT)'" >&2; exit 1; }
+	@mkdir -p build/layout
+	@for cell in $(LAYOUTS); do \
+	  echo "== $$cell"; \
+	  rm -f build/layout/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 </dev/null; \
+	  test -s build/layout/$$cell.gds || { echo "make layout: $$cell.gds not written, see build/layout/$$cell.log" >&2; exit 1; }; \
+	done
+
+# the rows that run on extracted blocks, and the bench behind each
+PEX_BENCH_duty := tune
+PEX_BENCH_centre := tune
+
+pex: layout
+	@test -n "$(PEX_BENCH_$(CASE))" || { echo "make pex: unknown CASE '$(CASE)'; one of: duty centre" >&2; exit 2; }
+	signoff extract $(CONFIG)
+	signoff sim $(CONFIG) $(PEX_BENCH_$(CASE)) --corner tt
+
+layout-png: layout
+	$(PYTHON_EXE) -m powtri.layout_png build/layout doc
 
 budget:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make budget: unknown CORNER '$(CORNER)'; one of: $(CORNERS)" >&2; exit 2;; esac

@@ -53,11 +53,4 @@ xmirror4 mirror_drain gate vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=20 ad=2.17 as
 * lvt devices, because vcp leaves a pfet_01v8 cascode no headroom
 xcasd itri_o vcp diode_drain vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcaso itri vcp mirror_drain vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire loads
-cw_itri_o itri_o vss 10f
-cw_gate gate vss 15f
-cw_itri itri vss 5f
-cw_sink sink vss 10f
-cw_cascode cascode vss 5f
 .ends
