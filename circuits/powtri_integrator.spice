@@ -130,17 +130,17 @@ xfirst4 first input vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.
 xfirst_cas drive vcn first vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds the copies near the diode's V_DS
 
 * second mirror, six times into the split
-xdrive drive_d drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrive drive_d drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide, so the copies keep their V_SD at ff
 * A third of a leg and its resistor, so the diode's drain sits at the split's level at every corner.
 * A plain cascode left the copies 0.1 V short of the diode's V_SD, 8% low at ff.
 xrdrive drive_d drive_r vss sky130_fd_pr__res_high_po w=0.69 l=300
 xdrive_cas drive vleg drive_r drive_r sky130_fd_pr__pfet_01v8_lvt w=5.33 l=4 ad=1.55 as=1.55 pd=11.3 ps=11.3
-xcopy1 split drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcopy2 split drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcopy3 split drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcopy4 split drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcopy5 split drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcopy6 split drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy1 split drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcopy2 split drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcopy3 split drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcopy4 split drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcopy5 split drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcopy6 split drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * split into two outputs
 * Common-gate legs on one node, so only the degeneration sets the match.
@@ -154,8 +154,7 @@ xleg_o itri_o vleg leg_o leg_o sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4
 * corners and I_Control. A fixed resistor there left the copies in triode at I_Control 1 uA,
 * and a tenth-density copy did so at ff.
 xvleg_copy vleg_top vleg_top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrvleg1 vleg_top vleg_r1 vss sky130_fd_pr__res_high_po w=0.69 l=400
-xrvleg2 vleg_r1 vleg_leg vss sky130_fd_pr__res_high_po w=0.69 l=400
+xrvleg vleg_top vleg_leg vss sky130_fd_pr__res_high_po w=0.69 l=400 ; half the legs' drop, which lifts the split 50 mV for the itri_o leg at ss
 xvleg_leg vleg vleg vleg_leg vleg_leg sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvleg_sink vleg vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -248,30 +247,4 @@ xref_unit ref ref ref_low vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.5
 xref_stand ref_low ref_low vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdummy_unit dummy dummy dummy_low vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdummy_stand dummy_low dummy_low vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* wire loads
-cw_cap cap vss 20f
-cw_ref ref vss 15f
-cw_dummy dummy vss 15f
-cw_tail tail vss 10f
-cw_vctrl vctrl vss 20f
-cw_out out vss 5f
-cw_mirror mirror vss 5f
-cw_hold hold vss 3f
-cw_boost boost vss 3f
-cw_catch_line catch_line vss 3f
-cw_low low vss 3f
-cw_high high vss 3f
-cw_low_top low_top vss 3f
-cw_input input vss 3f
-cw_drive drive vss 5f
-cw_split split vss 5f
-cw_vleg vleg vss 5f
-cw_itri_s itri_s vss 10f
-cw_itri_o itri_o vss 10f
-cw_source_gate source_gate vss 5f
-cw_charge_p charge_p vss 3f
-cw_charge_n charge_n vss 3f
-cw_upb upb vss 3f
-cw_upd upd vss 3f
 .ends powtri_integrator

@@ -12,9 +12,11 @@ xsink1 sink vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.5
 xsink2 sink vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink3 sink vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink4 sink vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink5 sink vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink6 sink vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink7 sink vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Half of I_Control biases the level shifter, which must pull the 10 pF gate line down
+* as fast as the triangle falls. With one unit it slewed at the triangle's low end at ss.
+xsink5 shift_sink vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink6 shift_sink vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink7 shift_sink vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink8 shift_sink vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xenshift gate en shift_sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -22,7 +24,7 @@ xenshift gate en shift_sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * The replica holds the sink drains at vctrl, because the units lose about 7% per volt
 * of drain voltage against the bias diode. Its current is a vctrl unit copy, so the
 * replica and the sink cascode keep equal densities over the I_Control range.
-xcasn itri_o cascode sink vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.6 ps=14.6 ; seven replica widths for seven units
+xcasn itri_o cascode sink vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four replica widths for four units
 xrepref rep_ref vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrepswitch rep_gate en rep_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrepdiode rep_gate rep_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,7 +36,7 @@ xrepoff cascode enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 
 * level shifter
 * The pfet_01v8 diode needs about 1.25 V, so its gate sits one lvt V_GS below the input
-* node to keep that node above 0.7 V at ss. The eighth unit sinks its bias.
+* node to keep that node above 0.7 V at ss. Four sink units carry its bias.
 * shift_gate is itri_o in the top cell; the loop-gain bench breaks the loop there.
 xshift itri_o shift_gate gate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoff gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long L, its leakage at ff 85 C robs the shift current

@@ -19,7 +19,7 @@ xncoff ncas enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=
 
 * pfet line, units of I_Control/4
 xpdiode pline pline pdeg0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrpdiode vdd pdeg0 vss sky130_fd_pr__res_high_po w=0.5 l=470 ; 0.15 V at 0.5 uA
+xrpdiode vdd pdeg0 vss sky130_fd_pr__res_high_po w=0.35 l=315 ; 0.15 V at 0.5 uA
 xploff pline en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * start-up pull-down on the pfet line
@@ -35,16 +35,16 @@ xpbias1 itri_s pline pdeg1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2
 xpbias2 itri_s pline pdeg2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xpbias3 itri_s pline pdeg3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xpbias4 itri_s pline pdeg4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrpbias1 vdd pdeg1 vss sky130_fd_pr__res_high_po w=0.5 l=470
-xrpbias2 vdd pdeg2 vss sky130_fd_pr__res_high_po w=0.5 l=470
-xrpbias3 vdd pdeg3 vss sky130_fd_pr__res_high_po w=0.5 l=470
-xrpbias4 vdd pdeg4 vss sky130_fd_pr__res_high_po w=0.5 l=470
+xrpbias1 vdd pdeg1 vss sky130_fd_pr__res_high_po w=0.35 l=315
+xrpbias2 vdd pdeg2 vss sky130_fd_pr__res_high_po w=0.35 l=315
+xrpbias3 vdd pdeg3 vss sky130_fd_pr__res_high_po w=0.35 l=315
+xrpbias4 vdd pdeg4 vss sky130_fd_pr__res_high_po w=0.35 l=315
 
 * I_Control/2 into the nfet line
 xpfeed1 nline pline pdeg5 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xpfeed2 nline pline pdeg6 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrpfeed1 vdd pdeg5 vss sky130_fd_pr__res_high_po w=0.5 l=470
-xrpfeed2 vdd pdeg6 vss sky130_fd_pr__res_high_po w=0.5 l=470
+xrpfeed1 vdd pdeg5 vss sky130_fd_pr__res_high_po w=0.35 l=315
+xrpfeed2 vdd pdeg6 vss sky130_fd_pr__res_high_po w=0.35 l=315
 
 * nfet line
 * Every nfet unit sits under a low-Vt cascode gated by nline, so the diode and each copy see one V_DS.
@@ -52,15 +52,15 @@ xndcas1 nline nline nd1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=
 xndcas2 nline nline nd2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xndiode1 nd1 nline ndeg1 vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xndiode2 nd2 nline ndeg2 vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrndiode1 ndeg1 vss vss sky130_fd_pr__res_high_po w=0.5 l=470
-xrndiode2 ndeg2 vss vss sky130_fd_pr__res_high_po w=0.5 l=470
+xrndiode1 ndeg1 vss vss sky130_fd_pr__res_high_po w=0.35 l=315
+xrndiode2 ndeg2 vss vss sky130_fd_pr__res_high_po w=0.35 l=315
 xnloff nline enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * fixed half of I_Control out of decide
 xnfix1 fixed_src nline ndeg3 vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnfix2 fixed_src nline ndeg4 vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrnfix1 ndeg3 vss vss sky130_fd_pr__res_high_po w=0.5 l=470
-xrnfix2 ndeg4 vss vss sky130_fd_pr__res_high_po w=0.5 l=470
+xrnfix1 ndeg3 vss vss sky130_fd_pr__res_high_po w=0.35 l=315
+xrnfix2 ndeg4 vss vss sky130_fd_pr__res_high_po w=0.35 l=315
 xnfcas decide nline fixed_src vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small drain on decide
 
 * hysteresis, I_Control steered between decide and the dump node
@@ -68,10 +68,10 @@ xnst1 steer_src nline ndeg5 vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16
 xnst2 steer_src nline ndeg6 vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnst3 steer_src nline ndeg7 vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnst4 steer_src nline ndeg8 vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrnst1 ndeg5 vss vss sky130_fd_pr__res_high_po w=0.5 l=470
-xrnst2 ndeg6 vss vss sky130_fd_pr__res_high_po w=0.5 l=470
-xrnst3 ndeg7 vss vss sky130_fd_pr__res_high_po w=0.5 l=470
-xrnst4 ndeg8 vss vss sky130_fd_pr__res_high_po w=0.5 l=470
+xrnst1 ndeg5 vss vss sky130_fd_pr__res_high_po w=0.35 l=315
+xrnst2 ndeg6 vss vss sky130_fd_pr__res_high_po w=0.35 l=315
+xrnst3 ndeg7 vss vss sky130_fd_pr__res_high_po w=0.35 l=315
+xrnst4 ndeg8 vss vss sky130_fd_pr__res_high_po w=0.35 l=315
 xnscas steer nline steer_src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswdec decide gate_decide steer vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xswdump dump gate_dump steer vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -131,23 +131,4 @@ xgdecn gate_decide up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0
 xgdecp gate_decide up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgdumpn gate_dump upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgdumpp gate_dump upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* wire loads
-cw_itri_s itri_s vss 10f
-cw_pline pline vss 20f
-cw_nline nline vss 20f
-cw_cg_gate cg_gate vss 5f
-cw_dump_gate dump_gate vss 5f
-cw_decide decide vss 2f
-cw_y y vss 1f
-cw_yn yn vss 1f
-cw_yp yp vss 1f
-cw_z z vss 1f
-cw_steer steer vss 2f
-cw_dump dump vss 2f
-cw_gate_decide gate_decide vss 1f
-cw_gate_dump gate_dump vss 1f
-cw_upb upb vss 3f
-cw_up up vss 5f
-cw_sq sq vss 5f
 .ends

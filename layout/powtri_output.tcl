@@ -27,7 +27,7 @@ proc unit {name device w l} {
 }
 
 unit n4l8   nfet_01v8     4    8
-unit n7l1   nfet_01v8     7    1
+unit n4l1   nfet_01v8     4    1
 unit n1l1   nfet_01v8     1    1
 unit n1     nfet_01v8     1    0.15
 unit n042   nfet_01v8     0.42 0.15
@@ -50,16 +50,16 @@ set nfets {
     xrepref    n4l8   rep_ref    vctrl      vss
     xrepunit   n4l8   rep_unit   rep_unit   vss
     xrepcas    n1l1   cascode    cascode    rep_unit
-    xcasn      n7l1   itri_o     cascode    sink
+    xcasn      n4l1   itri_o     cascode    sink
     dummy1     n4l8   vss        vss        vss
     xsink1     n4l8   sink       vctrl      vss
+    xsink5     n4l8   shift_sink vctrl      vss
+    xsink6     n4l8   shift_sink vctrl      vss
     xsink2     n4l8   sink       vctrl      vss
     xsink3     n4l8   sink       vctrl      vss
+    xsink7     n4l8   shift_sink vctrl      vss
     xsink8     n4l8   shift_sink vctrl      vss
     xsink4     n4l8   sink       vctrl      vss
-    xsink5     n4l8   sink       vctrl      vss
-    xsink6     n4l8   sink       vctrl      vss
-    xsink7     n4l8   sink       vctrl      vss
     dummy2     n4l8   vss        vss        vss
 }
 set pfets {

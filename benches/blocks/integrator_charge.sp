@@ -33,12 +33,11 @@ cdummy vdd dummy 0.2p
 vup up_source 0 pulse(0 {vdd} 5u 1n 1n 5u 10u)
 rup up_source up 1k
 
-* capacitor, its current read in vsense, held at ref until 20 us
-vsense cap cap_top 0
-xcapacitor cap_top 0 powtri_capacitor
-shold cap_top ref hold_control 0 hold
-vhold hold_control 0 pwl(0 1 19.9u 1 20u 0)
-.model hold sw(vt=0.5 vh=0.1 ron=1k roff=1e15)
+* capacitor node forced at the pair's balance, its current read in vsense
+* Held at balance, the catches stay off whatever the pair's offset, so vsense reads only the
+* steered source and sink.
+vsense cap cap_force 0
+vforce cap_force 0 dc 0.9
 
 * outputs held where the Schmitt trigger and the output copy hold them
 vs itri_s 0 0.65
@@ -48,6 +47,20 @@ xintegrator vddi 0 en up vctrl tail ref dummy vbn vbp vcn vcp cap itri_s itri_o 
 
 .control
 set num_threads=1
+
+* balance, where itri_s carries no current
+op
+let lo = v(ref) - 0.06
+let hi = v(ref) + 0.06
+set los = $&lo
+set his = $&hi
+dc vforce $los $his 0.0002
+let ts = -i(vs)
+meas dc vbal when ts=0
+set vbals = $&vbal
+echo "balance_v = $vbals"
+alter vforce dc = $vbals
+
 save i(vsense) v(ref) v(dummy) v(cap)
 tran 2n 60u 0 20n
 

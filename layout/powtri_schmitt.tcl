@@ -1,0 +1,474 @@
+# powtri_schmitt layout from the sky130 device generators
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build layout]
+file mkdir $build
+set top powtri_schmitt
+snap internal
+cellname create $top
+load $top
+
+# geometry helpers, in um
+proc um {value} {format %.3fum [expr {round($value * 200) / 200.0}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via {level x y} {
+    set half [dict get {1 0.13 2 0.14 3 0.16} $level]
+    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    sky130::via${level}_draw
+}
+
+proc place {cell x y} {
+    getcell $cell child 0 0 parent [um $x] [um $y]
+}
+
+proc cell_name {args} {
+    string map {. p} [join [list powtri_schmitt {*}$args] _]
+}
+
+# One generator call a cell, drawn once. A guard ring leaves its centre
+# lines in FIXED_BBOX, kept here as half width and half height.
+proc generate {cell device params} {
+    global top ring
+    if {[info exists ring($cell)]} return
+    set device sky130::sky130_fd_pr__$device
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+    ${device}_draw [dict merge [${device}_defaults] $params]
+    set ring($cell) {0 0}
+    if {![catch {property FIXED_BBOX} bbox] && [llength $bbox] == 4} {
+        set ring($cell) [lmap value [lrange $bbox 2 3] {expr {$value * 0.005}}]
+    }
+    load $top
+}
+
+# A terminal gets a via on its met1, moved sideways by jog where the
+# terminals of a short device stand too close, and rises on met2 into
+# the channel above its row.
+proc pin {channel net x y {jog 0}} {
+    global pins
+    if {$jog != 0} {
+        rect m1 [expr {min($x, $x + $jog) - 0.13}] [expr {$y - 0.13}] [expr {max($x, $x + $jog) + 0.13}] [expr {$y + 0.13}]
+    }
+    set x [expr {$x + $jog}]
+    via 1 $x $y
+    lappend pins($channel) [list $net $x $y]
+}
+
+# MOS cell: pfets among nfets get their own n-tap ring, wide enough for a
+# pin beside the drain and source stubs
+proc mos_cell {device w l kind} {
+    set guarded [expr {$kind eq "psub" && [string match pfet* $device]}]
+    set cell [cell_name $device w$w l$l {*}[expr {$guarded ? "ring" : ""}]]
+    generate $cell $device [list w $w l $l guard $guarded viagt 100 set_x_to_guard 1.2]
+    return $cell
+}
+
+# drain west and source east, gate contacts above and below; the unused
+# bottom contact gets a met1 patch, as the generator's own met1 there is
+# under the minimum area for short gates
+proc mos {channel x y device w l nets kind} {
+    global ring
+    set cell [mos_cell $device $w $l $kind]
+    place $cell $x $y
+    set dx [expr {$l / 2.0 + 0.145}]
+    set jog [expr {max(0, 0.8 - $dx)}]
+    set dy [expr {$w / 2.0 + ([string match pfet* $device] ? 0.32 : 0.275)}]
+    lassign $nets drain gate source
+    rect m1 [expr {$x - 0.18}] [expr {$y - $dy - 0.13}] [expr {$x + 0.18}] [expr {$y - $dy + 0.13}]
+    pin $channel $drain [expr {$x - $dx}] $y [expr {-$jog}]
+    pin $channel $gate $x [expr {$y + $dy}]
+    pin $channel $source [expr {$x + $dx}] $y $jog
+    lassign $ring($cell) half_width half_height
+    if {$half_width > 0} {
+        pin $channel vdd [expr {$x - $half_width + 0.3}] [expr {$y + $half_height}]
+    }
+}
+
+# half width and half height that a device takes in its row
+proc extent {device w l kind} {
+    global ring
+    lassign $ring([mos_cell $device $w $l $kind]) half_width half_height
+    set half [expr {max(max($l / 2.0 + 0.145, 0.8) + 0.2, $l / 2.0 + 0.45)}]
+    if {$half_width > 0} {
+        return [list [expr {max($half_width + 0.415, $half)}] [expr {$half_height + 0.265}]]
+    }
+    return [list $half [expr {$w / 2.0 + 0.55}]]
+}
+
+proc reach {kind args} {
+    set reach 0
+    foreach devices $args {
+        foreach {device w l nets} $devices {
+            set reach [expr {max($reach, [lindex [extent $device $w $l $kind] 1])}]
+        }
+    }
+    return $reach
+}
+
+proc span {kind devices} {
+    set span 2.4
+    foreach {device w l nets} $devices {
+        set span [expr {$span + 2 * [lindex [extent $device $w $l $kind] 0] + 0.3}]
+    }
+    return $span
+}
+
+# tap ring on its centre lines, pinned on its top side
+proc tap_ring {channel kind net x1 y1 x2 y2} {
+    set width [expr {round(($x2 - $x1) * 100) / 100.0}]
+    set height [expr {round(($y2 - $y1) * 100) / 100.0}]
+    set cell [cell_name ring $kind [format %.2fx%.2f $width $height]]
+    set types [dict get {nwell {nsd nsc nwell} psub {psd psc psub}} $kind]
+    if {![info exists ::ring($cell)]} {
+        cellname create $cell
+        load $cell
+        box values 0 0 0 0
+        sky130::guard_ring $width $height [dict merge $sky130::ruleset [list plus_diff_type [lindex $types 0] \
+            plus_contact_type [lindex $types 1] sub_type [lindex $types 2] viagt 100]]
+        # The p-well marker the ring paints over its inside would cover the
+        # n-wells of the pfets in the row, and Magic then writes n-implant
+        # over their diffusion.
+        if {$kind eq "psub"} {
+            select top cell
+            erase pwell
+        }
+        set ::ring($cell) {0 0}
+        load $::top
+    }
+    place $cell [expr {$x1 + $width / 2.0}] [expr {$y1 + $height / 2.0}]
+    pin $channel $net [expr {$x1 + 0.7}] [expr {$y1 + $height}]
+}
+
+# Devices left to right inside a tap ring, centred at reach above y; the
+# n-wells of neighbouring pfets are joined. Returns the ring's right end.
+proc row {channel kind net x y reach devices {pitch 0}} {
+    global ring
+    set centre [expr {$y + 1.1 + $reach}]
+    set at [expr {$x + 1.7}]
+    set well {}
+    foreach {device w l nets} $devices {
+        lassign [extent $device $w $l $kind] half height
+        if {$pitch > 0} {set half [expr {$pitch / 2.0}]}
+        set x0 [expr {$at + $half}]
+        mos $channel $x0 $centre $device $w $l $nets $kind
+        lassign $ring([mos_cell $device $w $l $kind]) half_width half_height
+        if {$half_width > 0 && [llength $well] > 0} {
+            lassign $well right other
+            set low [expr {min($other, $half_height) + 0.265}]
+            rect nwell $right [expr {$centre - $low}] [expr {$x0 - $half_width}] [expr {$centre + $low}]
+        }
+        set well [expr {$half_width > 0 ? [list [expr {$x0 + $half_width}] $half_height] : {}}]
+        set at [expr {$at + 2 * $half + ($pitch > 0 ? 0 : 0.3)}]
+    }
+    set right [expr {$at + 0.7}]
+    tap_ring $channel $kind $net [expr {$x + 0.4}] [expr {$y + 0.4}] $right [expr {$centre + $reach + 0.7}]
+    return $right
+}
+
+# res_high_po_0p35 strips at 0.83 um inside the generator's ring, from
+# (x, y) at the outer corner; sets strip x, pad centres and ring pin
+proc strips {cell x y l count params} {
+    global strip
+    set core [expr {(($count - 1) * 0.83 + 0.35) / 2.0}]
+    set centre_x [expr {$x + $core + 0.83}]
+    set body [expr {($l - 0.16) / 2.0}]
+    set centre_y [expr {$y + $body + 3.1}]
+    generate $cell res_high_po_0p35 [dict merge [list l $l nx $count guard 1 viagt 100] $params]
+    place $cell $centre_x $centre_y
+    set strip(x) {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend strip(x) [expr {$centre_x + ($k - ($count - 1) / 2.0) * 0.83}]
+    }
+    set strip(top) [expr {$centre_y + $body + 1.08}]
+    set strip(bottom) [expr {$centre_y - $body - 1.08}]
+    set strip(ring) [expr {$centre_y + $body + 2.725}]
+    set strip(pin) [expr {$centre_x - $core - 0.265}]
+    return [expr {$centre_x + $core + 0.83}]
+}
+
+proc link {x1 x2 y} {
+    rect m1 [expr {$x1 - 0.125}] [expr {$y - 1.0}] [expr {$x2 + 0.125}] [expr {$y + 1.0}]
+}
+
+# strips first .. first+count-1 in series, both ends on top
+proc series {channel first count ends} {
+    global strip
+    set xs [lrange $strip(x) $first [expr {$first + $count - 1}]]
+    for {set k 0} {$k < $count - 1} {incr k} {
+        link [lindex $xs $k] [lindex $xs [expr {$k + 1}]] $strip([expr {$k % 2 ? "top" : "bottom"}])
+    }
+    pin $channel [lindex $ends 0] [lindex $xs 0] $strip(top)
+    pin $channel [lindex $ends 1] [lindex $xs end] $strip(top)
+}
+
+# a channel holds one track for each net of the row below it; the nets
+# in first take the lowest tracks, and a dash leaves a track empty
+proc channel {name y {first {}}} {
+    global pins nets channels bottom lowest
+    lappend channels $name
+    set bottom($name) $y
+    set lowest($name) $first
+    set nets($name) [lsearch -all -inline -not $first -]
+    foreach item $pins($name) {
+        set net [lindex $item 0]
+        if {[lsearch $nets($name) $net] < 0} {lappend nets($name) $net}
+    }
+    set count [expr {[llength $nets($name)] + [llength [lsearch -all $first -]]}]
+    return [expr {$y + 0.7 * $count + 0.6}]
+}
+
+# a riser slot near x, inside the column and clear of other risers
+proc slot {x low high from to} {
+    global risers
+    for {set step 0} {$step < 400} {incr step} {
+        foreach try [list [expr {$x + 0.8 * $step}] [expr {$x - 0.8 * $step}]] {
+            if {$try < $low || $try > $high} continue
+            set clear 1
+            foreach riser $risers {
+                lassign $riser other start end
+                if {abs($other - $try) < 0.8 && $start < $to + 1 && $end > $from - 1} {set clear 0}
+            }
+            if {$clear} {
+                lappend risers [list $try $from $to]
+                return $try
+            }
+        }
+    }
+    error "no riser slot near $x"
+}
+
+# nfet line, common centroid between dummies
+set units {
+    {vss vss vss} {steer_src nline ndeg5} {fixed_src nline ndeg3} {steer_src nline ndeg6}
+    {nd1 nline ndeg1} {nd2 nline ndeg2} {steer_src nline ndeg7} {fixed_src nline ndeg4}
+    {steer_src nline ndeg8} {vss vss vss}
+}
+set devices [concat {*}[lmap terminals $units {list nfet_01v8 4 16 $terminals}]]
+set reach [reach psub $devices]
+row nrow psub vss 0 0 $reach $devices 16.9
+set base [channel nrow [expr {2 * $reach + 2.1}]]
+
+# degeneration resistors in the order of their units, six strips each,
+# between dummies
+set split [strips [cell_name degeneration] 0 $base 52.5 92 {}]
+set order {
+    {vdd pdeg1} {vdd pdeg5} {vdd pdeg2} {vdd pdeg0} {vdd pdeg3} {vdd pdeg6} {vdd pdeg4}
+    {ndeg5 vss} {ndeg3 vss} {ndeg6 vss} {ndeg1 vss} {ndeg2 vss} {ndeg7 vss} {ndeg4 vss} {ndeg8 vss}
+}
+set first 1
+foreach pair $order {
+    series resistors $first 6 $pair
+    incr first 6
+}
+foreach k {0 end} {
+    set xk [lindex $strip(x) $k]
+    rect m1 [expr {$xk - 0.125}] $strip(bottom) [expr {$xk + 0.125}] $strip(top)
+    pin resistors vss $xk $strip(top)
+}
+pin resistors vss $strip(pin) $strip(ring)
+set left_top [channel resistors [expr {$strip(ring) + 0.9}]]
+
+# Small devices in three levels. Each level has a segment left and right
+# of the level shifters, so that the comparator's high-impedance nodes
+# (decide, y, yn, yp, z) stay short and decide keeps clear of the others.
+set levels {
+    bias {
+        nfet_01v8 0.42 8 {cg_top cg_top vss}
+    } {
+        nfet_01v8 1 4 {cg_gate vbn vss}
+        nfet_01v8_lvt 4 0.5 {vdd dump_gate dump}
+        nfet_01v8_lvt 0.42 0.5 {dump_gate dump_gate dump_mid}
+        nfet_01v8 1 1 {dump_mid dump_mid vss}
+        nfet_01v8_lvt 0.5 0.5 {nline nline nd1}
+        nfet_01v8_lvt 0.5 0.5 {nline nline nd2}
+        nfet_01v8 0.42 1 {kick_gate nline vss}
+        nfet_01v8 0.42 1 {pline kick_gate vss}
+        nfet_01v8 8 1 {pline ncas ref_drain}
+        nfet_01v8 4 8 {ref_drain vctrl vss}
+        nfet_01v8 4 8 {ref_drain vctrl vss}
+        nfet_01v8 4 1 {ncas ncas nc_unit}
+        nfet_01v8 4 8 {nc_unit nc_unit vss}
+    }
+    logic {
+        nfet_01v8 0.42 0.5 {enb en vss}
+        pfet_01v8 0.42 0.5 {enb en vdd}
+        pfet_01v8 0.42 1 {pline en vdd}
+    } {
+        nfet_01v8 0.42 1 {nline enb vss}
+        nfet_01v8 0.42 1 {ncas enb vss}
+        nfet_01v8 0.42 1 {kick_gate enb vss}
+        nfet_01v8 0.42 1 {dump_gate enb vss}
+        nfet_01v8 0.42 0.5 {up upb vss}
+        pfet_01v8 0.84 0.5 {up upb vdd}
+        nfet_01v8 1 0.5 {sq upb vss}
+        pfet_01v8 2 0.5 {sq upb vdd}
+        nfet_01v8 0.42 0.5 {gate_decide up vss}
+        pfet_01v8 0.42 0.5 {gate_decide up vdd}
+        nfet_01v8 0.42 0.5 {gate_dump upb vss}
+        pfet_01v8 0.42 0.5 {gate_dump upb vdd}
+        pfet_01v8 1 2 {cg_top vbp vdd}
+        pfet_01v8 1 4 {dump_gate vbp vdd}
+        pfet_01v8 1 4 {ncas vbp vdd}
+        pfet_01v8 0.42 8 {kick_gate vbp vdd}
+    }
+    core {
+        nfet_01v8 0.42 1 {yp enb vss}
+        nfet_01v8_lvt 1 0.5 {yp nline pre_mid}
+        nfet_01v8 0.42 0.5 {gain_mid y vss}
+        pfet_01v8_lvt 0.42 0.35 {vss yp decide}
+    } {
+        nfet_01v8_lvt 0.42 0.15 {vdd yn decide}
+        nfet_01v8 0.84 0.5 {pre_mid decide vss}
+        nfet_01v8_lvt 1 0.5 {decide nline fixed_src}
+        nfet_01v8_lvt 0.5 0.5 {decide gate_decide steer}
+        pfet_01v8_lvt 2 0.35 {decide cg_gate itri_s}
+        pfet_01v8 2 1 {yn vbp vdd}
+        pfet_01v8_lvt 0.5 0.35 {cg_gate cg_gate cg_top}
+        nfet_01v8_lvt 2 0.5 {steer nline steer_src}
+        nfet_01v8_lvt 0.5 0.5 {dump gate_dump steer}
+        nfet_01v8_lvt 0.5 0.5 {z nline gain_mid}
+        pfet_01v8 1 1 {z vbp vdd}
+        nfet_01v8 0.42 1 {z enb vss}
+        nfet_01v8 0.84 0.5 {upb z nand_mid}
+        pfet_01v8 0.42 0.5 {upb z vdd}
+        nfet_01v8 0.84 0.5 {nand_mid en vss}
+        pfet_01v8 0.42 0.5 {upb en vdd}
+    }
+}
+# The comparator's nets take the lowest tracks of its channel, so that their
+# stubs stay short; the supplies' tracks screen decide from the amplifier's
+# outputs and y from z.
+set quiet {decide - vss yn yp y vdd z gain_mid pre_mid}
+set width 0
+foreach {name left right} $levels {
+    set width [expr {max($width, [span psub $left])}]
+}
+set shifters [expr {$split + $width + 0.5}]
+
+# level shifters, yp at the left end and yn at the right, their tops level
+set x [strips [cell_name shift_p] $shifters [expr {$base + 30}] 20 2 {}]
+series core 0 2 {yp y}
+pin core vss $strip(pin) $strip(ring)
+set x [strips [cell_name shift_n] [expr {$x + 0.3}] $base 50 4 {}]
+series core 0 4 {y yn}
+pin core vss $strip(pin) $strip(ring)
+set shift_top $strip(ring)
+set start [expr {$x + 0.8}]
+
+set y $base
+foreach {name left right} $levels {
+    set reach [reach psub $left $right]
+    if {$name eq "core"} {
+        set y [expr {max($y, $shift_top - 2 * $reach - 1.1)}]
+    }
+    row $name psub vss $split $y $reach $left
+    row $name psub vss $start $y $reach $right
+    set y [channel $name [expr {$y + 2 * $reach + 2.1}] [expr {$name eq "core" ? $quiet : {}}]]
+}
+
+# pfet line, interdigitated between dummies
+set units {
+    {vdd vdd vdd} {itri_s pline pdeg1} {nline pline pdeg5} {itri_s pline pdeg2} {pline pline pdeg0}
+    {itri_s pline pdeg3} {nline pline pdeg6} {itri_s pline pdeg4} {vdd vdd vdd}
+}
+set devices [concat {*}[lmap terminals $units {list pfet_01v8_lvt 8 16 $terminals}]]
+set reach [reach nwell $devices]
+set y [expr {max($y, $left_top)}]
+row prow nwell vdd 0 $y $reach $devices 16.9
+channel prow [expr {$y + 2 * $reach + 2.1}]
+
+# Tracks in each channel: nets of the channel alone at the bottom, then
+# nets that go on downwards, both ways, and upwards.
+foreach name $channels {
+    set keyed {}
+    foreach net $nets($name) {
+        set way 0
+        foreach other $channels {
+            if {$other ne $name && [lsearch $nets($other) $net] >= 0} {
+                set way [expr {$way | ($bottom($other) > $bottom($name) ? 2 : 1)}]
+            }
+        }
+        lappend keyed [list [dict get {0 0 1 1 3 2 2 3} $way] $net]
+    }
+    set order $lowest($name)
+    foreach item [lsort -integer -index 0 $keyed] {
+        if {[lindex $item 1] ni $order} {lappend order [lindex $item 1]}
+    }
+    set k 0
+    foreach net $order {
+        if {$net ne "-"} {set track($name,$net) [expr {$bottom($name) + 0.5 + 0.7 * $k}]}
+        incr k
+    }
+}
+
+# Risers on met4 join the tracks of a net in the channels of one column,
+# the resistors' on the left or the small rows' on the right, a little
+# off the middle of the terminals they serve, so that a riser's via does
+# not land on a stub's.
+set risers {}
+set columns [list [list 0 [expr {$split - 0.5}] {resistors} {nrow resistors prow}] \
+    [list [expr {$split + 0.5}] 1e6 {bias logic core} {nrow bias logic core prow}]]
+foreach column $columns {
+    lassign $column low high own crossed
+    set done {}
+    foreach name $own {
+        foreach net $nets($name) {
+            set found {}
+            foreach other $crossed {
+                if {[info exists track($other,$net)]} {lappend found $other}
+            }
+            if {[llength $found] < 2 || [lsearch $done $net] >= 0} continue
+            lappend done $net
+            set heights [lmap other $found {set track($other,$net)}]
+            set from [tcl::mathfunc::min {*}$heights]
+            set to [tcl::mathfunc::max {*}$heights]
+            set xs {}
+            foreach other $found {
+                foreach item $pins($other) {
+                    if {[lindex $item 0] eq $net} {lappend xs [lindex $item 1]}
+                }
+            }
+            set middle [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+            set x [slot [expr {round($middle / 0.1) * 0.1 + 0.4}] $low $high $from $to]
+            rect m4 [expr {$x - 0.17}] [expr {$from - 0.17}] [expr {$x + 0.17}] [expr {$to + 0.17}]
+            foreach other $found {
+                via 3 $x $track($other,$net)
+                lappend ends($other,$net) $x
+            }
+        }
+    }
+}
+
+# stubs, tracks and port labels
+set ports {vdd vss en vctrl vbn vbp itri_s up sq}
+foreach name $channels {
+    foreach item $pins($name) {
+        lassign $item net x y
+        set level $track($name,$net)
+        rect m2 [expr {$x - 0.14}] [expr {$y - 0.18}] [expr {$x + 0.14}] $level
+        via 2 $x $level
+        lappend ends($name,$net) $x
+    }
+    foreach net $nets($name) {
+        set level $track($name,$net)
+        set x1 [expr {[tcl::mathfunc::min {*}$ends($name,$net)] - 0.25}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$ends($name,$net)] + 0.25, $x1 + 1.0)}]
+        rect m3 $x1 [expr {$level - 0.17}] $x2 [expr {$level + 0.17}]
+        if {[lsearch $ports $net] >= 0 && ![info exists labelled($net)]} {
+            label $net c metal3
+            port make
+            set labelled($net) 1
+        }
+    }
+}
+
+select top cell
+puts "powtri_schmitt: [box width] x [box height] internal units"
+gds write [file join $build $top.gds]
+quit -noprompt
