@@ -322,13 +322,54 @@ Split leg gate line
    so at ff, and a copy-density diode left the itri_o leg in triode at ss. A fifth-density diode is
    used, whose ss and I_Control 1 uA cases were not rerun.
 
-Charge current collapses at ff
-   At ff and 85 C the sink (a string of ten vctrl units) and the source (a 19.25:1 pfet string
-   mirror) carry 5.0 nA and 3.8 nA instead of 25 nA (``integrator_charge``), because long series
-   strings of units in weak inversion lose their current to body effect as the temperature rises.
-   The capacitor then moves too slowly against leakage and the catch, and the whole circuit does
-   not oscillate at ff. Not fixed. The charge current needs a ratio mirror of parallel units
-   whose diodes carry I_Control/8.
+Catch leakage read as a collapsed charge current
+   At ff and 85 C the charge bench read 5.0 nA and 3.8 nA of the wrong sign, which was first
+   taken for a collapse of the long source and sink strings. With the catch drives cut from the
+   capacitor the same bench read 25.9 nA and 25.8 nA. The low catch's nine low-Vt pfet drivers,
+   whose diode carries no current inside the window, leaked about 30 nA into the capacitor, so
+   the high catch opened against them and the capacitor stood 5 mV above ref. The whole circuit
+   did not oscillate at ff. The low catch's diode and drivers are now pfet_01v8, and the whole
+   circuit runs at ff (tune at ff on the schematic, 116.8 kHz at I_Bias 2 uA).
+
+Second mirror's copies short of the diode's V_SD
+   A plain cascode held the second mirror's diode 0.1 V above the copies' V_SD at ff, so the six
+   copies read 8% low and the gain to itri_s fell to 8.7, which brought the Schmitt trigger's
+   thresholds within 10% of the catch window. The diode's drain now goes through a third of a
+   leg and its resistor, so it sits at the split's level, and the diode and copies are 4 um wide
+   to keep their V_SD above saturation at ff. The gain is 11.7 to 12.0 at tt, ss and ff
+   (``integrator_gain`` at the tails for 25 to 200 kHz).
+
+Booster offset at ff
+   The booster's short devices sat about 1 V apart in V_DS and held out 22 mV under mirror at ff.
+   Devices of L = 4 um (pfet) and L = 8 um (nfet) bring that to 9 mV.
+
+itri_o leg in triode at ss
+   At ss the itri_o leg had 0.05 V to 0.15 V of V_SD at the top of the split's swing, so its
+   peak-to-peak current read 7.4% under the itri_s leg's and the triangle at the pin lost 15.7%
+   (tune at ss). The leg line now drops across one resistor instead of two, which lifts the split
+   by about 50 mV, and the amplitude at ss is -12.7%.
+
+Stall under mismatch is the trim ripple
+   Under mismatch about half of the samples at tt ran slowly or stopped after a few periods,
+   which was taken for gain-stage offsets reaching the catch window. Larger and degenerated
+   gain-stage mirrors (nfet_01v8 W = 2 um L = 2 um, low-Vt pfets with 0.1 V of degeneration)
+   left 11 of 30 samples stalled against 14 and doubled the gain stage's delay, so they were not
+   kept. Probing a stalled sample showed the reference node moving 14.6 mV peak to peak in step
+   with sq (0.9 mV without mismatch) against a 6.4 mV window on the capacitor, with the tail
+   moving 8.3 mV. The squarer's chopped replica turns its load mismatch, about seven times
+   amplified, into a square wave at the trim integrator, whose triangle ripple moves I_T by about
+   ±10% in each half period. Both catches then engage. A slower trim loop would cut the ripple but
+   lengthen the start-up, which already misses, so the fix needs a change of the trim loop that
+   is still to be reviewed.
+
+Second version: output copy
+---------------------------
+
+Level shifter slewing at the triangle's low end
+   At ss the 10 pF gate line of the output mirror is pulled down only by the level shifter's
+   bias. With one vctrl unit (I_Control/8) there, the rounding at the triangle's low end was
+   suspected of the amplitude loss at ss. Four units now bias it, but the amplitude at ss moved
+   only from -16.0% to -15.7%, and the cause was the itri_o leg in triode (see above).
 
 Second version: Schmitt trigger
 -------------------------------
@@ -373,3 +414,24 @@ Preamplifier cascode on vbn
 Short-channel logic leaks at ff
    At L = 0.15 um the up and sq drivers leaked 0.13 uA at ff and 85 C with en low. Every logic
    device in the block is L = 0.5 um.
+
+Drawn core
+----------
+
+Poly resistors extract to another model
+   The schematics use the scalable ``res_high_po``, while Magic extracts a drawn 0.35 um resistor
+   as ``res_high_po_0p35``, which reads 14% to 15% higher at the same size (the Schmitt trigger's
+   degeneration, 354 kOhm against 307 kOhm). The Schmitt trigger's resistors moved from
+   w = 0.5 um, which no generator draws, to w = 0.35 um at l = 315 um. Its thresholds' centre
+   moved by 0.0016% of I_Control on the schematic, and the trigger still switches at ff and
+   I_Control 1 uA on the extracted netlist.
+
+Comparator wiring doubles the Schmitt trigger's delay
+   The drawn wiring puts 7 fF to 11 fF on the decision node, the preamplifier's outputs and the
+   second stage's output, where the schematic estimated 1 fF to 2 fF. The delay bench on the
+   extracted netlist at tt reads 57 ns to 111 ns against 30 ns to 68 ns on the schematic. A
+   comparator core drawn with local first-metal wiring is still needed.
+
+Wiring on the integrator's lines
+   The drawn integrator carries 288 fF on vctrl, 239 fF on the charge source's gate line, 85 fF
+   on the capacitor node and about 60 fF on each catch node, against estimates of 3 fF to 20 fF.

@@ -151,29 +151,35 @@ They were checked against the first-cut circuit as noted.
      - pytest ``test_supply_change_is_a_magnitude_when_frequency_falls``
 
 Status of the cases above in the second version
------------------------------------------------
+------------------------------------------------
 
-The first and second reviews' cases stand as follows after the second version was built. Each
-figure is from the schematic through ``signoff sim`` or ``signoff run``, as named.
+The first and second reviews' cases stand as follows after the second version was built and its
+integrator, Schmitt trigger and output copy were drawn. Each figure is from ``signoff sim`` or
+``signoff run`` as named, with those three blocks extracted unless it says schematic.
 
 - First review 1, 5 and 13: the squarer is the feed-forward law, and the multiplicative trim
   holds the replica pair with 36 dB to 51 dB of loop gain at every corner (``squarer_gmloop``).
-  The tuning curve at tt and I_Control 2 uA reads 24.0, 94.9 and 186.9 kHz at I_Bias 0.5, 2
-  and 4 uA (``tune``). The ff corner does not oscillate (``integrator-ff`` in the pending list).
-- First review 2 and 22: the Schmitt delay is 30 ns to 35 ns at tt and 0.8 nA/ns against 18 ns
-  (``schmitt_delay``), and stays pending.
-- First review 3: the split is two degenerated common-gate legs, but the gain stage's delay is
-  60 ns to 165 ns (``integrator_gain``), pending.
-- First review 4: the source and sink are always on and steered, losing 0.15 fC to 0.21 fC an
-  edge at tt (``integrator_charge``), against 0.1 fC.
+  The frequency at I_Bias 2 uA is 95.2 kHz to 110.1 kHz over tt, ss and ff, and the trim loop
+  has 116 to 126 degrees of phase margin (``signoff run signoff/powtri.toml``).
+- First review 2 and 22: the Schmitt delay was 30 ns to 35 ns at tt and 0.8 nA/ns against 18 ns
+  on the schematic (``schmitt_delay``), and the drawn wiring doubles it. At I_Control 1 uA the
+  extracted trigger switches many times a period above I_Bias 2.9 uA, so the linearity row fails.
+- First review 3: the split is two degenerated common-gate legs. The gain to itri_s is 11.7 to
+  12.0 at tt, ss and ff (``integrator_gain``, schematic).
+- First review 4: the source and sink are always on and steered, and lose 0.6 fC an edge each
+  way at tt with the capacitor node held at balance (``integrator_charge``), against 0.1 fC.
 - First review 6 and second review 4: the catch acts on the gain stage's input at about 1.5
-  times the threshold; it brings the capacitor in within 6 us to 21 us and fails at ff.
-- First review 9 and second review 3: the output copy's DC copy reads 2.38% at 3 sigma and the
-  split 1.3% at balance, both pending.
+  times the threshold. Its leakage stopped the loop at ff until the low catch's drivers became
+  pfet_01v8.
+- First review 9 and second review 3: the output copy's DC copy reads 2.42% at 3 sigma on the
+  extracted layout, pending.
 - Second review 1 and 2: the replica is chopped, and the benches find their own I_Bias for 25,
   100 and 200 kHz at every corner.
-- Second review 5: the three blocks to be drawn have configurations of kind analog whose rows run
-  on the schematic until the layouts exist; duty and centre stay on the pending list.
+- Second review 5: the three blocks are drawn, with zero DRC errors and an LVS match in their
+  configurations of kind analog, and the whole-circuit benches run them extracted. Duty and
+  centre still have no value, because the loop runs slowly or stops in 11 to 14 of 30 mismatch
+  samples at tt. A probed sample traced that to the trim ripple of finding 23, whose fix is not
+  reviewed yet.
 
 Review of the first cut
 -----------------------
@@ -311,3 +317,20 @@ simulation.
      - The replica's load and inputs are chopped by the square wave, and the trim loop averages
        the chop.
      - ``linearity_mismatch`` row; block bench ``squarer_transfer``
+
+Status of findings 11 to 23 after the drawn core
+------------------------------------------------
+
+- 11, 12, 16 and 21 hold: the frequency row is met at tt, ss and ff, and the reference node's
+  step per edge is under 0.05 mV (``integrator_charge``).
+- 13 and 20 hold: the trim loop is met at every corner at the I_Bias for 25 and 200 kHz.
+- 15 holds: the charge source and sink match within 1% at tt with no timed kick.
+- 19: the catch works at every corner once its low-Vt drivers stopped leaking at ff, but the
+  ``startup`` row still misses (up to 37.7 periods at ss).
+- 22 is not met: the extracted Schmitt trigger is slower than the schematic's, and at
+  I_Control 1 uA it switches many times a period at high I_Bias.
+- 23 is not met: the chop averages the replica's error over a period, but its ripple moves I_T
+  by about 10% within each half period in a sample with a large replica error, and the loop
+  runs slowly or stops in 11 to 14 of 30 samples at tt, so ``linearity_mismatch``, ``duty`` and
+  ``centre`` have no value. The ripple falls with a slower trim loop, which the start-up row
+  cannot afford, so the next plan must average the chop without a ripple reaching I_T.

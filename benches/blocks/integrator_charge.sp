@@ -8,13 +8,29 @@ vsupply_i vddi 0 {vdd}
 ven en_source 0 {vdd}
 ren en_source en 1k
 
-* bias block, fed from a bench ictrl
+* bias lines from stand-ins of powtri_bias's diodes, so that the bench needs the integrator alone
 iictrl vdd ictrl {ictrl}
 rictrl vdd ictrl 1g
 cictrl vdd ictrl 0.2p
-xbias vdd 0 en ictrl ia dvref vctrl vbn vbp vcn vcp refloop refloop powtri_bias
-xia ia ia 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdv dvref 0 0 sky130_fd_pr__res_high_po w=1 l=60
+vmeas_ctrl ictrl vctrl 0
+xctrl1 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl2 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl3 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl4 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl5 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl6 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl7 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctrl8 vctrl vctrl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cdec_vctrl vctrl 0 2p
+ibn vdd vbn 1u
+xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibp vbp 0 1u
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+icn vdd vcn 1u
+xcn vcn vcn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+icp vcp 0 1u
+xcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cdec_vcp vdd vcp 1p
 
 * squarer stand-in: tail sink and I_T/8 into ref and dummy
 itail vdd tail_ref {itail}
@@ -62,11 +78,11 @@ echo "balance_v = $vbals"
 alter vforce dc = $vbals
 
 save i(vsense) v(ref) v(dummy) v(cap)
-tran 2n 60u 0 20n
+tran 2n 30u 0 20n
 
-* currents late in each half, up rises at 45 us and falls at 50 us
-meas tran snk avg i(vsense) from=41u to=44.5u
-meas tran src avg i(vsense) from=46u to=49.5u
+* currents late in each half, up rises at 15 us and falls at 20 us
+meas tran snk avg i(vsense) from=11u to=14.5u
+meas tran src avg i(vsense) from=16u to=19.5u
 let source_na = src*1e9
 let sink_na = -snk*1e9
 let match_pct = 100*(source_na - sink_na)/(0.5*(source_na + sink_na))
@@ -75,8 +91,8 @@ echo "sink_na = $&sink_na"
 echo "match_pct = $&match_pct"
 
 * charge lost over +-0.5 us around each edge against ideal steps
-meas tran qrise integ i(vsense) from=44.5u to=45.5u
-meas tran qfall integ i(vsense) from=49.5u to=50.5u
+meas tran qrise integ i(vsense) from=14.5u to=15.5u
+meas tran qfall integ i(vsense) from=19.5u to=20.5u
 let lost_rise = ((snk + src)*0.5u - qrise)*1e15
 let lost_fall = (qfall - (src + snk)*0.5u)*1e15
 let charge_fc = 0.5*(lost_rise + lost_fall)
@@ -85,20 +101,20 @@ echo "charge_fall_fc = $&lost_fall"
 echo "charge_fc = $&charge_fc"
 
 * ref and dummy steps per edge
-meas tran ref_a avg v(ref) from=44u to=44.9u
-meas tran ref_b avg v(ref) from=45.2u to=46u
-meas tran ref_c avg v(ref) from=49u to=49.9u
-meas tran ref_d avg v(ref) from=50.2u to=51u
+meas tran ref_a avg v(ref) from=14u to=14.9u
+meas tran ref_b avg v(ref) from=15.2u to=16u
+meas tran ref_c avg v(ref) from=19u to=19.9u
+meas tran ref_d avg v(ref) from=20.2u to=21u
 let ref_step_mv = 1000*max(abs(ref_b - ref_a), abs(ref_d - ref_c))
 echo "ref_step_mv = $&ref_step_mv"
-meas tran dummy_a avg v(dummy) from=44u to=44.9u
-meas tran dummy_b avg v(dummy) from=45.2u to=46u
-meas tran dummy_c avg v(dummy) from=49u to=49.9u
-meas tran dummy_d avg v(dummy) from=50.2u to=51u
+meas tran dummy_a avg v(dummy) from=14u to=14.9u
+meas tran dummy_b avg v(dummy) from=15.2u to=16u
+meas tran dummy_c avg v(dummy) from=19u to=19.9u
+meas tran dummy_d avg v(dummy) from=20.2u to=21u
 let dummy_step_mv = 1000*max(abs(dummy_b - dummy_a), abs(dummy_d - dummy_c))
 echo "dummy_step_mv = $&dummy_step_mv"
-meas tran cap_level avg v(cap) from=40u to=60u
-meas tran ref_level avg v(ref) from=40u to=60u
+meas tran cap_level avg v(cap) from=10u to=30u
+meas tran ref_level avg v(ref) from=10u to=30u
 echo "cap_v = $&cap_level"
 echo "ref_v = $&ref_level"
 .endc
