@@ -82,9 +82,9 @@ blocks:
 CROSSINGS := ss_hot_high ss_cold_low ff_hot_low_supply
 CROSSING_BENCHES := linearity supply startup $(BLOCK_BENCHES)
 
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for name in $(CROSSING_BENCHES); do \
 	  echo "== $$name ($$corner)"; \
-	  signoff sim benches/crossings.toml $$name --corner $$corner --samples 0 2>&1 | tee build/crossings/$$name.$$corner.log; \
+	  signoff sim benches/crossings.toml $$name --corner $$corner --samples 0 --out build/crossings/$$corner/$$name 2>&1 | tee build/crossings/$$name.$$corner.log; \
 	done; done

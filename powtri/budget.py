@@ -24,7 +24,8 @@ class BudgetError(RuntimeError):
 
 def block_figures(bench, corner, at=None, config=CONFIG):
     """Run one block bench through signoff and return the figures its deck printed."""
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
+    # The gain bench probes pair devices by name, which only the schematic keeps.
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--schematic"]
     if at:
         command += ["--at", f"{at[0]}={at[1]}"]
     result = subprocess.run(command, capture_output=True, text=True)
