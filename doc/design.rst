@@ -49,21 +49,23 @@ Blocks
      - always-on charge source and sink, steered at their drains between the capacitor and a
        dummy node; the pair on the capacitor and the reference node, with a low-Vt mirror load
        whose output is held at the level of its diode by a booster; a class-A gain stage of 4
-       and 6 into two degenerated common-gate legs, itri_s and itri_o; replicas that hold the
+       and 6 into two degenerated common-gate legs, itri_s and itri_o, whose second mirror's
+       diode sits at the split's level through a third of a leg; replicas that hold the
        reference and dummy nodes; a catch that acts on the gain stage's input beyond about 1.5
-       times the threshold.
+       times the threshold, with pfet_01v8 drivers on the low side so that nothing leaks into
+       the capacitor at 85 C. Drawn.
    * - ``powtri_capacitor``
      - four 5 pF cap_mim_m3_1 units
    * - ``powtri_schmitt``
      - a low-Vt pfet common-gate input biased by I_Control; I_Control/2 sunk from the decision
        node at all times and I_Control more steered between the decision node and a held dump
        node; a cascoded preamplifier with follower clamps on the decision node; a replica second
-       stage; up and the buffered sq
+       stage; up and the buffered sq. Drawn.
    * - ``powtri_output``
-     - I_Control sink of eight vctrl units held at vctrl's V_DS, and a level-shifted pfet_01v8
-       diode mirrored 1:1 to the pin in a common-centroid array of four and four.
-       shift_gate is itri_o in the top cell, and the loop-gain bench breaks the diode's loop
-       there.
+     - I_Control sink of eight vctrl units, four held at vctrl's V_DS and four biasing the
+       level shifter, and a level-shifted pfet_01v8 diode mirrored 1:1 to the pin in a
+       common-centroid array of four and four. shift_gate is itri_o in the top cell, and the
+       loop-gain bench breaks the diode's loop there. Drawn.
 
 Conventions between blocks
 --------------------------

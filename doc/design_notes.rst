@@ -427,11 +427,32 @@ Poly resistors extract to another model
    I_Control 1 uA on the extracted netlist.
 
 Comparator wiring doubles the Schmitt trigger's delay
-   The drawn wiring puts 7 fF to 11 fF on the decision node, the preamplifier's outputs and the
-   second stage's output, where the schematic estimated 1 fF to 2 fF. The delay bench on the
-   extracted netlist at tt reads 57 ns to 111 ns against 30 ns to 68 ns on the schematic. A
-   comparator core drawn with local first-metal wiring is still needed.
+   The first drawing put 7 fF to 11 fF on the decision node, the preamplifier's outputs and the
+   second stage's output, where the schematic estimated 1 fF to 2 fF, and coupled the decision
+   node to the clamp gates, which acts as a Miller capacitance across the clamps. The delay bench
+   at tt read 57 ns to 111 ns extracted. The comparator core is now placed together, with its
+   fast nodes on short first-metal rails and the cascode sources bridged between neighbours,
+   which brings those nodes to 2.4 fF to 6.3 fF and the delay to 40.7 ns to 86.3 ns
+   (``schmitt_delay`` at tt, extracted), against 23.5 ns to 62.2 ns on the schematic. About
+   8 ns of the rest is the itri_s wiring inside the pfet line.
+
+Catch relaxation in the extracted integrator
+   At I_Control 1 uA and I_Bias 2.9 uA and above, the whole circuit with the extracted
+   integrator runs at about 670 kHz at tt, ss and ff, while the schematic runs at 147 kHz and
+   192 kHz. In the extracted integrator the gain stage's input swings from 0.05 V to 0.58 V each
+   half period and both catches fire, so the capacitor jumps about 16 mV between the catch levels
+   and the Schmitt trigger only follows; vctrl moves 10 mV peak to peak there. The extracted catch
+   nodes carry 50 fF to 80 fF and vctrl 288 fF of wiring. Swapping the Schmitt trigger or the
+   output copy between schematic and layout does not change it. Not traced further.
 
 Wiring on the integrator's lines
    The drawn integrator carries 288 fF on vctrl, 239 fF on the charge source's gate line, 85 fF
    on the capacitor node and about 60 fF on each catch node, against estimates of 3 fF to 20 fF.
+
+Booster margin from wiring alone
+   The booster's phase margin is 46 to 78 degrees on the extracted integrator at tt, ss and ff
+   (``integrator_booster``), but 7.6 to 48 degrees on the schematic, which lost its estimated
+   wire loads when the block was drawn. About 20 fF of wiring on hold sets the margin. A
+   deliberate capacitor on hold is still needed, so that a reroute cannot take the margin away.
+   The same bench found the second mirror's diode loop at 15 degrees at ss, I_Control 1 uA and
+   the low window edge.

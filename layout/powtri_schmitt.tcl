@@ -31,9 +31,11 @@ proc cell_name {args} {
 }
 
 # One generator call a cell, drawn once. A guard ring leaves its centre
-# lines in FIXED_BBOX, kept here as half width and half height.
+# lines in FIXED_BBOX, kept here as half width and half height. A MOS with
+# one gate contact is drawn off centre, and lift keeps how far its channel
+# sits above the cell's origin.
 proc generate {cell device params} {
-    global top ring
+    global top ring lift
     if {[info exists ring($cell)]} return
     set device sky130::sky130_fd_pr__$device
     cellname create $cell
@@ -43,6 +45,14 @@ proc generate {cell device params} {
     set ring($cell) {0 0}
     if {![catch {property FIXED_BBOX} bbox] && [llength $bbox] == 4} {
         set ring($cell) [lmap value [lrange $bbox 2 3] {expr {$value * 0.005}}]
+    }
+    set lift($cell) 0
+    if {[string match *fet* $device]} {
+        select top cell
+        select area ndiff,pdiff
+        lassign [select bbox] x1 y1 x2 y2
+        select clear
+        set lift($cell) [expr {($y1 + $y2) * 0.0025}]
     }
     load $top
 }
@@ -61,42 +71,63 @@ proc pin {channel net x y {jog 0}} {
 }
 
 # MOS cell: pfets among nfets get their own n-tap ring, wide enough for a
-# pin beside the drain and source stubs
-proc mos_cell {device w l kind} {
+# pin beside the drain and source stubs. The gate has contacts on both
+# ends, or in the core one contact, on top or at the bottom for a gate on
+# a rail.
+proc mos_cell {device w l kind {side both}} {
     set guarded [expr {$kind eq "psub" && [string match pfet* $device]}]
-    set cell [cell_name $device w$w l$l {*}[expr {$guarded ? "ring" : ""}]]
-    generate $cell $device [list w $w l $l guard $guarded viagt 100 set_x_to_guard 1.2]
+    set cell [cell_name $device w$w l$l {*}[expr {$guarded ? "ring" : ""}] \
+        {*}[expr {$side eq "both" ? "" : $side}]]
+    generate $cell $device [list w $w l $l guard $guarded viagt 100 set_x_to_guard 1.2 \
+        topc [expr {$side ne "bottom"}] botc [expr {$side ne "top"}]]
     return $cell
 }
 
-# drain west and source east, gate contacts above and below; the unused
-# bottom contact gets a met1 patch, as the generator's own met1 there is
-# under the minimum area for short gates
-proc mos {channel x y device w l nets kind} {
-    global ring
-    set cell [mos_cell $device $w $l $kind]
-    place $cell $x $y
+# gate contacts of a device, given its terminals without a pin
+proc contact_side {skip} {
+    if {1 in $skip} {return bottom}
+    return [expr {$::single ? "top" : "both"}]
+}
+
+# drain west and source east, the gate pinned at its top contact; with
+# two contacts the bottom one gets a met1 patch, as the generator's own met1
+# there is under the minimum area for short gates. Terminals listed in
+# skip get no pin, and a skipped gate has its one contact at the bottom,
+# where its rail reaches it.
+proc mos {channel x y device w l nets kind {skip {}}} {
+    global ring lift
+    set side [contact_side $skip]
+    set cell [mos_cell $device $w $l $kind $side]
+    set origin [expr {$y - $lift($cell)}]
+    place $cell $x $origin
     set dx [expr {$l / 2.0 + 0.145}]
     set jog [expr {max(0, 0.8 - $dx)}]
     set dy [expr {$w / 2.0 + ([string match pfet* $device] ? 0.32 : 0.275)}]
-    lassign $nets drain gate source
-    rect m1 [expr {$x - 0.18}] [expr {$y - $dy - 0.13}] [expr {$x + 0.18}] [expr {$y - $dy + 0.13}]
-    pin $channel $drain [expr {$x - $dx}] $y [expr {-$jog}]
-    pin $channel $gate $x [expr {$y + $dy}]
-    pin $channel $source [expr {$x + $dx}] $y $jog
+    if {$side eq "both"} {
+        rect m1 [expr {$x - 0.18}] [expr {$y - $dy - 0.13}] [expr {$x + 0.18}] [expr {$y - $dy + 0.13}]
+    }
+    foreach index {0 1 2} net $nets spot [list [expr {$x - $dx}] $x [expr {$x + $dx}]] \
+        level [list $y [expr {$y + $dy}] $y] shift [list [expr {-$jog}] 0 $jog] {
+        if {$index ni $skip} {
+            pin $channel $net $spot $level $shift
+        }
+    }
     lassign $ring($cell) half_width half_height
     if {$half_width > 0} {
-        pin $channel vdd [expr {$x - $half_width + 0.3}] [expr {$y + $half_height}]
+        pin $channel vdd [expr {$x - $half_width + 0.3}] [expr {$origin + $half_height}]
     }
 }
 
-# half width and half height that a device takes in its row
+# Half width and half height that a device takes in its row. A guarded
+# pfet with one gate contact sits up to 0.18 um off its channel, so it
+# takes 0.2 um more.
 proc extent {device w l kind} {
-    global ring
+    global ring single
     lassign $ring([mos_cell $device $w $l $kind]) half_width half_height
     set half [expr {max(max($l / 2.0 + 0.145, 0.8) + 0.2, $l / 2.0 + 0.45)}]
     if {$half_width > 0} {
-        return [list [expr {max($half_width + 0.415, $half)}] [expr {$half_height + 0.265}]]
+        set height [expr {$half_height + 0.265 + ($single ? 0.2 : 0)}]
+        return [list [expr {max($half_width + 0.415, $half)}] $height]
     }
     return [list $half [expr {$w / 2.0 + 0.55}]]
 }
@@ -146,24 +177,57 @@ proc tap_ring {channel kind net x1 y1 x2 y2} {
 }
 
 # Devices left to right inside a tap ring, centred at reach above y; the
-# n-wells of neighbouring pfets are joined. Returns the ring's right end.
+# n-wells of neighbouring pfets are joined. Neighbours that share a bridged
+# net are joined on met1 across the gap, and the net gets no pin there if
+# it is bare. Terminals on a railed net get no pin and are kept in taps.
+# Returns the ring's right end.
 proc row {channel kind net x y reach devices {pitch 0}} {
-    global ring
+    global ring bridged bare railed taps lowest_metal lift
     set centre [expr {$y + 1.1 + $reach}]
     set at [expr {$x + 1.7}]
     set well {}
+    set previous {}
     foreach {device w l nets} $devices {
         lassign [extent $device $w $l $kind] half height
         if {$pitch > 0} {set half [expr {$pitch / 2.0}]}
         set x0 [expr {$at + $half}]
-        mos $channel $x0 $centre $device $w $l $nets $kind
-        lassign $ring([mos_cell $device $w $l $kind]) half_width half_height
-        if {$half_width > 0 && [llength $well] > 0} {
-            lassign $well right other
-            set low [expr {min($other, $half_height) + 0.265}]
-            rect nwell $right [expr {$centre - $low}] [expr {$x0 - $half_width}] [expr {$centre + $low}]
+        set dx [expr {$l / 2.0 + 0.145}]
+        set dy [expr {$w / 2.0 + ([string match pfet* $device] ? 0.32 : 0.275)}]
+        set skip {}
+        foreach index {0 1 2} terminal $nets {
+            if {$terminal in $railed || $terminal in $bare} {lappend skip $index}
         }
-        set well [expr {$half_width > 0 ? [list [expr {$x0 + $half_width}] $half_height] : {}}]
+        lassign $previous east east_x
+        if {[lindex $nets 0] eq $east && $east in $bridged} {
+            lappend skip 0
+            rect m1 $east_x [expr {$centre - 0.13}] [expr {$x0 - $dx}] [expr {$centre + 0.13}]
+        }
+        foreach index {0 1 2} terminal $nets {
+            if {$terminal ni $railed} continue
+            if {$index == 1} {
+                lappend taps($terminal) [list gate $x0 [expr {$centre - $dy}]]
+            } else {
+                set side [expr {$index == 0 ? -1 : 1}]
+                lappend taps($terminal) [list side [expr {$x0 + $side * $dx}] \
+                    [expr {$x0 + $side * max($dx, 0.8)}] $centre]
+            }
+        }
+        set side [contact_side $skip]
+        set bottom [dict get [list both [expr {$dy + 0.13}] bottom [expr {$dy + 0.13}] top [expr {$w / 2.0}]] $side]
+        set lowest_metal [expr {min($lowest_metal, $centre - $bottom)}]
+        mos $channel $x0 $centre $device $w $l $nets $kind $skip
+        set previous [list [lindex $nets 2] [expr {$x0 + $dx}]]
+        set cell [mos_cell $device $w $l $kind $side]
+        lassign $ring($cell) half_width half_height
+        set origin [expr {$centre - $lift($cell)}]
+        if {$half_width > 0 && [llength $well] > 0} {
+            lassign $well right low high
+            set low [expr {max($low, $origin - $half_height) - 0.265}]
+            set high [expr {min($high, $origin + $half_height) + 0.265}]
+            rect nwell $right $low [expr {$x0 - $half_width}] $high
+        }
+        set well [expr {$half_width > 0 ? [list [expr {$x0 + $half_width}] \
+            [expr {$origin - $half_height}] [expr {$origin + $half_height}]] : {}}]
         set at [expr {$at + 2 * $half + ($pitch > 0 ? 0 : 0.3)}]
     }
     set right [expr {$at + 0.7}]
@@ -203,8 +267,13 @@ proc series {channel first count ends} {
     for {set k 0} {$k < $count - 1} {incr k} {
         link [lindex $xs $k] [lindex $xs [expr {$k + 1}]] $strip([expr {$k % 2 ? "top" : "bottom"}])
     }
-    pin $channel [lindex $ends 0] [lindex $xs 0] $strip(top)
-    pin $channel [lindex $ends 1] [lindex $xs end] $strip(top)
+    foreach net $ends x [list [lindex $xs 0] [lindex $xs end]] {
+        if {$net in $::railed} {
+            lappend ::taps($net) [list head $x $strip(top)]
+        } else {
+            pin $channel $net $x $strip(top)
+        }
+    }
 }
 
 # a channel holds one track for each net of the row below it; the nets
@@ -243,6 +312,38 @@ proc slot {x low high from to} {
     error "no riser slot near $x"
 }
 
+# A railed net runs on a met1 rail under its row: each source or drain
+# steps out to its pin spot on met1 and drops to the rail, a gate drops
+# from its bottom contact and a resistor from its top contact.
+proc rail {net} {
+    global taps lowest_metal
+    set level [expr {$lowest_metal - 0.3}]
+    set xs {}
+    foreach tap $taps($net) {
+        if {[lindex $tap 0] eq "gate"} {
+            lassign $tap kind x y
+            rect m1 [expr {$x - 0.18}] [expr {$level - 0.1}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+        } elseif {[lindex $tap 0] eq "head"} {
+            lassign $tap kind x y
+            rect m1 [expr {$x - 0.125}] [expr {$level - 0.1}] [expr {$x + 0.125}] [expr {$y - 0.9}]
+        } else {
+            lassign $tap kind strip x y
+            rect m1 [expr {min($strip, $x) - 0.13}] [expr {$y - 0.13}] [expr {max($strip, $x) + 0.13}] [expr {$y + 0.13}]
+            rect m1 [expr {$x - 0.13}] [expr {$level - 0.1}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        }
+        lappend xs $x
+    }
+    rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [expr {$level - 0.1}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.18}] [expr {$level + 0.1}]
+}
+
+# bridges, rails and single gate contacts, used in the core level only
+set bridged {}
+set bare {}
+set railed {}
+set lowest_metal 1e6
+set single 0
+
 # nfet line, common centroid between dummies
 set units {
     {vss vss vss} {steer_src nline ndeg5} {fixed_src nline ndeg3} {steer_src nline ndeg6}
@@ -274,12 +375,18 @@ foreach k {0 end} {
 pin resistors vss $strip(pin) $strip(ring)
 set left_top [channel resistors [expr {$strip(ring) + 0.9}]]
 
-# Small devices in three levels. Each level has a segment left and right
-# of the level shifters, so that the comparator's high-impedance nodes
-# (decide, y, yn, yp, z) stay short and decide keeps clear of the others.
+# Small devices in three levels, each with a segment left and right of the
+# level shifters. In the core level the second stage and the logic stand
+# left of the shifters, next to y, and the preamplifier, clamps and the
+# input right of them, next to yp and yn.
 set levels {
     bias {
         nfet_01v8 0.42 8 {cg_top cg_top vss}
+        nfet_01v8 4 8 {ref_drain vctrl vss}
+        nfet_01v8 4 8 {ref_drain vctrl vss}
+        nfet_01v8 4 1 {ncas ncas nc_unit}
+        nfet_01v8 4 8 {nc_unit nc_unit vss}
+        nfet_01v8 8 1 {pline ncas ref_drain}
     } {
         nfet_01v8 1 4 {cg_gate vbn vss}
         nfet_01v8_lvt 4 0.5 {vdd dump_gate dump}
@@ -289,62 +396,62 @@ set levels {
         nfet_01v8_lvt 0.5 0.5 {nline nline nd2}
         nfet_01v8 0.42 1 {kick_gate nline vss}
         nfet_01v8 0.42 1 {pline kick_gate vss}
-        nfet_01v8 8 1 {pline ncas ref_drain}
-        nfet_01v8 4 8 {ref_drain vctrl vss}
-        nfet_01v8 4 8 {ref_drain vctrl vss}
-        nfet_01v8 4 1 {ncas ncas nc_unit}
-        nfet_01v8 4 8 {nc_unit nc_unit vss}
     }
     logic {
         nfet_01v8 0.42 0.5 {enb en vss}
         pfet_01v8 0.42 0.5 {enb en vdd}
         pfet_01v8 0.42 1 {pline en vdd}
+        pfet_01v8 0.42 8 {kick_gate vbp vdd}
+        pfet_01v8 1 4 {ncas vbp vdd}
+        pfet_01v8 1 4 {dump_gate vbp vdd}
+        pfet_01v8 1 2 {cg_top vbp vdd}
     } {
         nfet_01v8 0.42 1 {nline enb vss}
         nfet_01v8 0.42 1 {ncas enb vss}
         nfet_01v8 0.42 1 {kick_gate enb vss}
         nfet_01v8 0.42 1 {dump_gate enb vss}
-        nfet_01v8 0.42 0.5 {up upb vss}
-        pfet_01v8 0.84 0.5 {up upb vdd}
+        nfet_01v8_lvt 2 0.5 {steer nline steer_src}
+    }
+    core {
+        nfet_01v8 0.42 0.5 {gate_dump upb vss}
+        pfet_01v8 0.42 0.5 {gate_dump upb vdd}
         nfet_01v8 1 0.5 {sq upb vss}
         pfet_01v8 2 0.5 {sq upb vdd}
         nfet_01v8 0.42 0.5 {gate_decide up vss}
         pfet_01v8 0.42 0.5 {gate_decide up vdd}
-        nfet_01v8 0.42 0.5 {gate_dump upb vss}
-        pfet_01v8 0.42 0.5 {gate_dump upb vdd}
-        pfet_01v8 1 2 {cg_top vbp vdd}
-        pfet_01v8 1 4 {dump_gate vbp vdd}
-        pfet_01v8 1 4 {ncas vbp vdd}
-        pfet_01v8 0.42 8 {kick_gate vbp vdd}
-    }
-    core {
-        nfet_01v8 0.42 1 {yp enb vss}
-        nfet_01v8_lvt 1 0.5 {yp nline pre_mid}
-        nfet_01v8 0.42 0.5 {gain_mid y vss}
-        pfet_01v8_lvt 0.42 0.35 {vss yp decide}
-    } {
-        nfet_01v8_lvt 0.42 0.15 {vdd yn decide}
-        nfet_01v8 0.84 0.5 {pre_mid decide vss}
-        nfet_01v8_lvt 1 0.5 {decide nline fixed_src}
-        nfet_01v8_lvt 0.5 0.5 {decide gate_decide steer}
-        pfet_01v8_lvt 2 0.35 {decide cg_gate itri_s}
-        pfet_01v8 2 1 {yn vbp vdd}
-        pfet_01v8_lvt 0.5 0.35 {cg_gate cg_gate cg_top}
-        nfet_01v8_lvt 2 0.5 {steer nline steer_src}
-        nfet_01v8_lvt 0.5 0.5 {dump gate_dump steer}
-        nfet_01v8_lvt 0.5 0.5 {z nline gain_mid}
-        pfet_01v8 1 1 {z vbp vdd}
-        nfet_01v8 0.42 1 {z enb vss}
-        nfet_01v8 0.84 0.5 {upb z nand_mid}
-        pfet_01v8 0.42 0.5 {upb z vdd}
-        nfet_01v8 0.84 0.5 {nand_mid en vss}
+        nfet_01v8 0.42 0.5 {up upb vss}
+        pfet_01v8 0.84 0.5 {up upb vdd}
         pfet_01v8 0.42 0.5 {upb en vdd}
+        pfet_01v8 0.42 0.5 {upb z vdd}
+        nfet_01v8 0.84 0.5 {vss en nand_mid}
+        nfet_01v8 0.84 0.5 {nand_mid z upb}
+        pfet_01v8 1 1 {vdd vbp z}
+        nfet_01v8 0.42 1 {vss enb z}
+        nfet_01v8_lvt 0.5 0.5 {z nline gain_mid}
+        nfet_01v8 0.42 0.5 {gain_mid y vss}
+    } {
+        pfet_01v8 2 1 {yn vbp vdd}
+        nfet_01v8_lvt 0.42 0.15 {vdd yn decide}
+        pfet_01v8_lvt 0.42 0.35 {decide yp vss}
+        nfet_01v8 0.42 1 {vss enb yp}
+        nfet_01v8_lvt 1 0.5 {yp nline pre_mid}
+        nfet_01v8 0.84 0.5 {pre_mid decide vss}
+        pfet_01v8_lvt 2 0.35 {decide cg_gate itri_s}
+        nfet_01v8_lvt 1 0.5 {fixed_src nline decide}
+        nfet_01v8_lvt 0.5 0.5 {decide gate_decide steer}
+        nfet_01v8_lvt 0.5 0.5 {steer gate_dump dump}
+        pfet_01v8_lvt 0.5 0.35 {cg_gate cg_gate cg_top}
     }
 }
-# The comparator's nets take the lowest tracks of its channel, so that their
-# stubs stay short; the supplies' tracks screen decide from the amplifier's
-# outputs and y from z.
-set quiet {decide - vss yn yp y vdd z gain_mid pre_mid}
+
+# The decision node, y and z run on rails under the core row, away from
+# every track. The clamp gates take the lowest tracks of the channel, so
+# that their stubs stay short, and the supplies screen them from the logic.
+# The cascode sources are joined on met1 and have no track at all.
+set bridged {z nand_mid gain_mid yp pre_mid steer}
+set bare {nand_mid gain_mid pre_mid}
+set railed {decide y yn z}
+set quiet {yp - vss vdd - gate_decide nline upb vbp gate_dump enb up}
 set width 0
 foreach {name left right} $levels {
     set width [expr {max($width, [span psub $left])}]
@@ -363,14 +470,20 @@ set start [expr {$x + 0.8}]
 
 set y $base
 foreach {name left right} $levels {
+    set single [expr {$name eq "core"}]
     set reach [reach psub $left $right]
-    if {$name eq "core"} {
+    if {$single} {
         set y [expr {max($y, $shift_top - 2 * $reach - 1.1)}]
+        set lowest_metal [expr {$strip(top) - 1.05}]
     }
     row $name psub vss $split $y $reach $left
     row $name psub vss $start $y $reach $right
-    set y [channel $name [expr {$y + 2 * $reach + 2.1}] [expr {$name eq "core" ? $quiet : {}}]]
+    if {$single} {
+        foreach net $railed {rail $net}
+    }
+    set y [channel $name [expr {$y + 2 * $reach + 2.1}] [expr {$single ? $quiet : {}}]]
 }
+set single 0
 
 # pfet line, interdigitated between dummies
 set units {
@@ -381,7 +494,7 @@ set devices [concat {*}[lmap terminals $units {list pfet_01v8_lvt 8 16 $terminal
 set reach [reach nwell $devices]
 set y [expr {max($y, $left_top)}]
 row prow nwell vdd 0 $y $reach $devices 16.9
-channel prow [expr {$y + 2 * $reach + 2.1}]
+channel prow [expr {$y + 2 * $reach + 2.1}] {vdd - - itri_s - -}
 
 # Tracks in each channel: nets of the channel alone at the bottom, then
 # nets that go on downwards, both ways, and upwards.
@@ -408,9 +521,10 @@ foreach name $channels {
 }
 
 # Risers on met4 join the tracks of a net in the channels of one column,
-# the resistors' on the left or the small rows' on the right, a little
-# off the middle of the terminals they serve, so that a riser's via does
-# not land on a stub's.
+# the resistors' on the left or the small rows' on the right. A riser
+# stands where the net's terminals overlap in every channel it joins, near
+# their middle, so that no track grows for it, and a little off, so that
+# its via does not land on a stub's.
 set risers {}
 set columns [list [list 0 [expr {$split - 0.5}] {resistors} {nrow resistors prow}] \
     [list [expr {$split + 0.5}] 1e6 {bias logic core} {nrow bias logic core prow}]]
@@ -429,12 +543,23 @@ foreach column $columns {
             set from [tcl::mathfunc::min {*}$heights]
             set to [tcl::mathfunc::max {*}$heights]
             set xs {}
+            set lower -1e6
+            set upper 1e6
             foreach other $found {
+                set here {}
                 foreach item $pins($other) {
-                    if {[lindex $item 0] eq $net} {lappend xs [lindex $item 1]}
+                    if {[lindex $item 0] eq $net} {lappend here [lindex $item 1]}
                 }
+                lappend xs {*}$here
+                set lower [expr {max($lower, [tcl::mathfunc::min {*}$here])}]
+                set upper [expr {min($upper, [tcl::mathfunc::max {*}$here])}]
             }
             set middle [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+            if {$lower <= $upper} {
+                set middle [expr {min(max($middle, $lower), $upper)}]
+            } else {
+                set middle [expr {($lower + $upper) / 2.0}]
+            }
             set x [slot [expr {round($middle / 0.1) * 0.1 + 0.4}] $low $high $from $to]
             rect m4 [expr {$x - 0.17}] [expr {$from - 0.17}] [expr {$x + 0.17}] [expr {$to + 0.17}]
             foreach other $found {

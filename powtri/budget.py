@@ -115,14 +115,14 @@ def budget(corner):
         raise BudgetError("squarer_transfer printed no gm_swing_err_pct_N")
 
     print(f"schmitt_t0_ns = {t_zero * 1e9:.4g}")
-    print(f"schmitt_qtrip_fc = {q_trip * 1e6:.4g}")
+    print(f"schmitt_qtrip_fc = {q_trip * 1e15:.4g}")
     print(f"split_delay_ns = {t_split * 1e9:.4g}")
     print(f"match_pct = {match:.4g}")
     print(f"charge_fc = {lost * 1e15:.4g}")
 
     # frequency error of each term at five points over 8:1 from 25 kHz
     freqs = 25e3 * np.array([1, 2, 4, 6, 8])
-    slopes = 2.0 * freqs * 2e-6 * 1e-9
+    slopes = 2.0 * freqs * 2e-6  # A/s, numerically nA/ns like the bench's slopes
     t_schmitt = t_zero + np.sqrt(2.0 * q_trip / slopes)
     delay = delay_error(freqs, t_schmitt + t_split)
     offset = np.full_like(freqs, -100.0 * (match / 200.0) ** 2)

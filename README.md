@@ -49,44 +49,52 @@ and chopped by the square wave, at a difference current of I_Bias/24, so g_m fol
 
 ## Results
 
-Every figure below comes from `signoff run signoff/powtri.toml`, run before this landing on the
-schematic netlists of all six blocks (kit transistors, junction areas and estimated wire loads)
+The table is signoff's own `spec/table.md` of `signoff run signoff/powtri.toml` at commit
+1e503e1, in which the integrator, the Schmitt trigger and the output copy ran from their extracted
+layouts (capacitance only) and the bias block, the squarer and the capacitor on their schematics,
 at the tt, ss and ff corners of the limits, with 30 fixed-seed mismatch samples at tt for duty,
-centre offset and linearity. No figure comes from an extracted layout or from the model, which
-are not built yet. The table is signoff's own `spec/table.md` of that run, whose verdict was
-SIGNOFF FAIL only because three failing rows were missing from `signoff/pending` and one met row
-was still in it. The list now holds every row that is not met, with its reason, and `make check`
-prints it. After that run the supply bench was corrected to keep its bias value between the two supplies,
-and rerun at tt alone (1.19% to 5.60%), so its row reads differently in the next run.
+centre offset and linearity. signoff labels a row "on the schematic" while any block is
+undrawn. The Schmitt trigger's comparator core was redrawn after that run (see the drawn core
+below), and no figure comes from the model, which is not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency deviation from the best-fit line, I_Bias over 8:1 from the value for 25 kHz at each corner, I_Control 1 and 2 uA | at most 3 |  | % |  |  |  | not measured |
+| Frequency deviation from the best-fit line, I_Bias over 8:1 from the value for 25 kHz at each corner, I_Control 1 and 2 uA | at most 3 | 324.98 | % | ss | 4.9429 | 324.98 | missed |
 | Frequency deviation from the best-fit line at 3 sigma mismatch, five points over 8:1 at I_Control 2 uA, typical corner | at most 3 |  | % |  |  |  | not measured |
-| Frequency drift at 100 kHz, -20 C and 85 C against 27 C | at least -15, at most 15 |  | % |  |  |  | not measured |
+| Frequency drift at 100 kHz, -20 C and 85 C against 27 C | at least -15, at most 15 | 4.9727 | % | ss | -4.3583 | 4.9727 | met |
 | Square-wave duty at 3 sigma mismatch, extracted core | at least 48.5, at most 51.5 |  | % |  |  |  | not measured |
 | Triangle centre offset in % of peak-to-peak at 3 sigma mismatch, before trim, extracted core | at least -3, at most 3 |  | % |  |  |  | not measured |
-| Frequency change from 1.62 V to 1.98 V | at most 2 |  | % |  |  |  | not measured |
-| Supply power at 1.8 V, 100 kHz, I_Control 2 uA, bench currents included | at most 80 | 76.244 | uW | tt | 76.244 | 76.244 | met on the schematic |
-| Periods from enable, or from a supply ramp under enable, to steady oscillation | at most 3 |  |  |  |  |  | not measured |
+| Frequency change from 1.62 V to 1.98 V | at most 2 | 8.2204 | % | tt | 3.6437 | 8.2204 | missed |
+| Supply power at 1.8 V, 100 kHz, I_Control 2 uA, bench currents included | at most 80 | 75.528 | uW | tt | 75.528 | 75.528 | met |
+| Periods from enable, or from a supply ramp under enable, to steady oscillation | at most 3 | 37.715 |  | ss | 1.3476 | 37.715 | missed |
 | Verilog-A model frequency against the transistors over the tuning range | at most 3 |  | % |  |  |  | not measured |
-| Frequency at I_Bias 2 uA, typical corner | at least 90, at most 110 | 94.924 | kHz | tt | 94.924 | 94.924 | met on the schematic |
-| Frequency at I_Bias 2 uA, every corner, so that 25 and 200 kHz lie within I_Bias 0.4 to 5 uA | at least 80, at most 125 |  | kHz |  |  |  | not measured |
-| Triangle peak-to-peak error against I_Control 2 uA, typical corner | at least -10, at most 10 | -4.982 | % | tt | -4.982 | -4.982 | met on the schematic |
-| Triangle peak-to-peak error against I_Control 2 uA, every corner | at least -15, at most 15 |  | % |  |  |  | not measured |
-| Reference current within 2% of final after a 100 us supply ramp or enable | at most 20 | 0.58166 | us | ss | 0 | 0.58166 | met on the schematic |
-| Phase margin of the reference loop | at least 45 | 87.292 | deg | tt | 87.292 | 90.09 | met on the schematic |
-| Phase margin of the transconductance trim loop, at the I_Bias for 25 and 200 kHz | at least 45 |  | deg |  |  |  | not measured |
-| Frequency deviation from the best-fit line, stretch | at most 1 |  | % |  |  |  | not measured (stretch) |
-| Frequency drift at 100 kHz, stretch | at least -8, at most 8 |  | % |  |  |  | not measured (stretch) |
+| Frequency at I_Bias 2 uA, typical corner | at least 90, at most 110 | 98.29 | kHz | tt | 98.29 | 98.29 | met |
+| Frequency at I_Bias 2 uA, every corner, so that 25 and 200 kHz lie within I_Bias 0.4 to 5 uA | at least 80, at most 125 | 110.09 | kHz | ff | 95.189 | 110.09 | met |
+| Triangle peak-to-peak error against I_Control 2 uA, typical corner | at least -10, at most 10 | -0.43234 | % | tt | -0.43234 | -0.43234 | met |
+| Triangle peak-to-peak error against I_Control 2 uA, every corner | at least -15, at most 15 | -10.1 | % | ss | -10.1 | 7.6281 | met |
+| Reference current within 2% of final after a 100 us supply ramp or enable | at most 20 | 0.57894 | us | ss | 0 | 0.57894 | met |
+| Phase margin of the reference loop | at least 45 | 87.292 | deg | tt | 87.292 | 90.09 | met |
+| Phase margin of the transconductance trim loop, at the I_Bias for 25 and 200 kHz | at least 45 | 115.93 | deg | ss | 115.93 | 125.88 | met |
+| Frequency deviation from the best-fit line, stretch | at most 1 | 324.98 | % | ss | 4.9429 | 324.98 | missed (stretch) |
+| Frequency drift at 100 kHz, stretch | at least -8, at most 8 | 4.9727 | % | ss | -4.3583 | 4.9727 | met (stretch) |
 
-The second version meets its main function at tt (94.9 kHz at I_Bias 2 uA, p-p within 5%), the
-power row (76.2 uW) and the reference's start-up and stability rows. In the same run linearity
-reads 2.48% and 2.03% at tt (I_Control 1 and 2 uA, met there) and 0.41% and 5.52% at ss, the trim
-loop has 116 to 126 degrees at tt and ss, and drift at ss is +9.5% and -8.2%; these rows have no
-value at ff, so the table shows them as not measured. At ff and at 85 C the charge current of the integrator collapses and the loop
-does not oscillate, which leaves most rows without a value there. Under mismatch at tt the loop
-stops in about half of the samples. `signoff/pending` says why for each row.
+The loop now oscillates at every corner. Frequency, amplitude, drift (the stretch too), power,
+the trim loop's margin and the reference rows are met at tt, ss and ff. Linearity at I_Control
+2 uA reads 7.26%, 4.94% and 8.25% at tt, ss and ff, and at I_Control 1 uA the extracted
+integrator's catches fire every half period above I_Bias 2.9 uA, so the loop runs near 700 kHz
+there. Under mismatch the loop runs slowly or stops in 11 to 14 of 30 samples, which leaves
+duty, centre and the mismatch linearity without a value; a probed sample traced that to the
+ripple of the squarer's chopped trim. Supply and start-up miss. `signoff/pending` says why for
+each row, and `make check` prints it.
+
+The drawn blocks' own rows, each from `signoff run` on its configuration of kind analog, with
+30 mismatch samples at tt on the extracted layout:
+
+| block | row | limit | figure |
+|---|---|---|---|
+| powtri_integrator | charge source against sink, sigma | at most 2% | 1.0% (met at commit 1e503e1 with the capacitor on the node; the bench now holds the node at balance) |
+| powtri_schmitt | thresholds' centre, 3 sigma | within 1.5% | 3.23% with the redrawn comparator core (2.95% before) |
+| powtri_output | DC copy, 3 sigma | within 1.5% | 2.44% |
 
 ## Using it
 
@@ -96,25 +104,48 @@ stops in about half of the samples. `signoff/pending` says why for each row.
 | `make check` | the test command: pytest on the measurement package, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` |
 | `make blocks CORNER=ss` | every block bench of `benches/blocks/` through `signoff sim` at one corner, each printing its own figures |
 | `make budget CORNER=tt` | the error budget from the block benches: the delay, offset, lost-charge and trim terms of the frequency at five points from 25 to 200 kHz with the linearity they leave, and each block's share of the supply change from 1.62 V to 1.98 V, beside the last sign-off run's figures |
-| `make crossings` | the linearity, supply and start-up benches and every block bench at three crossings of the specification's ranges (`benches/crossings.toml`), outside sign-off |
+| `make crossings` | the linearity, supply and start-up benches and every block bench at three crossings of the specification's ranges (`benches/crossings.toml`), outside sign-off, each into `build/crossings/` |
+| `make layout` | draws the integrator, the Schmitt trigger and the output copy from their Magic scripts in `layout/` into `build/layout/*.gds` |
+| `make pex CASE=duty` | extracts the drawn blocks and reruns the bench behind the duty (or centre) row at tt, with its mismatch samples |
 
 The whole-circuit benches find their own I_Bias for 25 or 100 kHz at their corner by two
 proportional steps, so 25 and 200 kHz are reached at every corner whatever the spread of K'.
-`make layout`, `make pex`, `make model` and `make datasheet` are not built yet. Each stops with a
-message and stands in `signoff/pending`.
+`make model` and `make datasheet` are not built yet. Each stops with a message and stands in
+`signoff/pending`. `make check` builds the layouts before it runs sign-off, since only their
+scripts are committed.
 
-The project needs `signoff`, the sign-off command installed on the design machine, with ngspice 45
-and the sky130A kit under `$PDK_ROOT`. `signoff run` ends in one verdict line, and only SIGNOFF PASS
+The project needs `signoff`, the sign-off command installed on the design machine, with ngspice 45,
+Magic and the sky130A kit under `$PDK_ROOT`. `signoff run` ends in one verdict line, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failing item is on the pending list, which `make check`
 prints. Python 3 with numpy, scipy and pytest runs the measurements (`pip install -r requirements.txt`).
+
+## Drawn core
+
+The integrator, the Schmitt trigger and the output copy are drawn by one Magic Tcl script each,
+from the kit's device generators, in rows of units with dummies at their ends. The charge source
+and sink are common-centroid arrays, the pair and its load interdigitated, the split's legs and
+resistors side by side, and the output mirror an ABBA BAAB row. Each has zero DRC errors in
+KLayout and in Magic's full rules and matches its schematic in LVS (`signoff run` on its own
+configuration), and the whole-circuit benches simulate them extracted with their wiring
+capacitance. The bias block, the squarer and the capacitor are not drawn.
+
+| block | area | picture |
+|---|---|---|
+| powtri_integrator | 19813 um² | ![integrator](doc/layout_powtri_integrator.png) |
+| powtri_schmitt | 19864 um² | ![Schmitt trigger](doc/layout_powtri_schmitt.png) |
+| powtri_output | 9601 um² | ![output copy](doc/layout_powtri_output.png) |
+
+The pictures are written by `make layout-png` (`powtri/layout_png.py`, which needs KLayout's
+Python module, `$PYTHON_EXE` on the design machine).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and the top cell `powtri` |
+| `layout/` | the Magic scripts that draw the integrator, the Schmitt trigger and the output copy |
 | `benches/` | the ngspice testbenches under sign-off, their shared fixture, the block benches in `benches/blocks/` and the crossings configuration |
-| `powtri/` | the measurement package (frequency, duty, p-p, centre, linearity, start-up, drift and supply from the vectors each bench writes) and the error budget |
-| `signoff/` | the sign-off configurations (the whole circuit, and the three blocks to be drawn), the locked limits and the pending list |
+| `powtri/` | the measurement package (frequency, duty, p-p, centre, linearity, start-up, drift and supply from the vectors each bench writes), the error budget and the layout pictures |
+| `signoff/` | the sign-off configurations (the whole circuit and the three drawn blocks), the locked limits and the pending list |
 | `tests/` | pytest cases; `tests/cases/` holds synthetic waveforms written by `tests/cases/make_cases.py`, and `tests/faults/` the planted faults |
-| `doc/` | the design and its block conventions, the design review and the design notes |
+| `doc/` | the design and its block conventions, the design review, the design notes and the layout pictures |
