@@ -150,9 +150,9 @@ xleg_s itri_s vleg leg_s leg_s sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4
 xleg_o itri_o vleg leg_o leg_o sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * leg gate line, a copy, resistor and leg at I_Control/8
-* The copy runs at a fifth of the copies' density, so the split tracks the diode's V_SG over
-* corners and I_Control. A fixed resistor there left the copies in triode at I_Control 1 uA,
-* and a tenth-density copy did so at ff.
+* The copy runs near the copies' density, so the split tracks the diode's V_SG over corners
+* and I_Control. A fixed resistor there left the copies in triode at I_Control 1 uA, and a
+* tenth-density copy did so at ff.
 xvleg_copy vleg_top vleg_top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrvleg vleg_top vleg_leg vss sky130_fd_pr__res_high_po w=0.69 l=400 ; half the legs' drop, which lifts the split 50 mV for the itri_o leg at ss
 xvleg_leg vleg vleg vleg_leg vleg_leg sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

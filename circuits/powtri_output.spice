@@ -12,8 +12,9 @@ xsink1 sink vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.5
 xsink2 sink vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink3 sink vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink4 sink vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Half of I_Control biases the level shifter, which must pull the 10 pF gate line down
-* as fast as the triangle falls. With one unit it slewed at the triangle's low end at ss.
+* Half of I_Control biases the level shifter, which pulls the 10 pF gate line down as the
+* triangle falls. One unit was suspected of slewing at ss, but four moved the amplitude there
+* only from -16.0% to -15.7%.
 xsink5 shift_sink vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink6 shift_sink vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink7 shift_sink vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
