@@ -337,7 +337,7 @@ Second mirror's copies short of the diode's V_SD
    thresholds within 10% of the catch window. The diode's drain now goes through a third of a
    leg and its resistor, so it sits at the split's level, and the diode and copies are 4 um wide
    to keep their V_SD above saturation at ff. The gain is 11.7 to 12.0 at tt, ss and ff
-   (``integrator_gain`` at the tails for 25 to 200 kHz).
+   (``integrator_gain`` at the tails for 25 to 200 kHz, schematic).
 
 Booster offset at ff
    The booster's short devices sat about 1 V apart in V_DS and held out 22 mV under mirror at ff.
@@ -346,14 +346,15 @@ Booster offset at ff
 itri_o leg in triode at ss
    At ss the itri_o leg had 0.05 V to 0.15 V of V_SD at the top of the split's swing, so its
    peak-to-peak current read 7.4% under the itri_s leg's and the triangle at the pin lost 15.7%
-   (tune at ss). The leg line now drops across one resistor instead of two, which lifts the split
-   by about 50 mV, and the amplitude at ss is -12.7%.
+   (tune at ss, schematic). The leg line now drops across one resistor instead of two, which lifts the split
+   by about 50 mV, and the amplitude at ss is -12.7% (tune at ss, schematic).
 
 Stall under mismatch is the trim ripple
    Under mismatch about half of the samples at tt ran slowly or stopped after a few periods,
    which was taken for gain-stage offsets reaching the catch window. Larger and degenerated
    gain-stage mirrors (nfet_01v8 W = 2 um L = 2 um, low-Vt pfets with 0.1 V of degeneration)
-   left 11 of 30 samples stalled against 14 and doubled the gain stage's delay, so they were not
+   left 11 of 30 samples stalled against 14 (tune over 30 samples at tt, schematic) and doubled
+   the gain stage's delay, so they were not
    kept. Probing a stalled sample showed the reference node moving 14.6 mV peak to peak in step
    with sq (0.9 mV without mismatch) against a 6.4 mV window on the capacitor, with the tail
    moving 8.3 mV. The squarer's chopped replica turns its load mismatch, about seven times
@@ -451,7 +452,7 @@ Wiring on the integrator's lines
 
 Booster margin from wiring alone
    The booster's phase margin is 46 to 78 degrees on the extracted integrator at tt, ss and ff
-   (``integrator_booster``), but 7.6 to 48 degrees on the schematic, which lost its estimated
+   (``integrator_booster``, extracted), but 7.6 to 48 degrees on the schematic, which lost its estimated
    wire loads when the block was drawn. About 20 fF of wiring on hold sets the margin. A
    deliberate capacitor on hold is still needed, so that a reroute cannot take the margin away.
    The same bench found the second mirror's diode loop at 15 degrees at ss, I_Control 1 uA and
