@@ -354,8 +354,7 @@ Stall under mismatch is the trim ripple
    which was taken for gain-stage offsets reaching the catch window. Larger and degenerated
    gain-stage mirrors (nfet_01v8 W = 2 um L = 2 um, low-Vt pfets with 0.1 V of degeneration)
    left 11 of 30 samples stalled against 14 (tune over 30 samples at tt, schematic) and doubled
-   the gain stage's delay, so they were not
-   kept. Probing a stalled sample showed the reference node moving 14.6 mV peak to peak in step
+   the gain stage's delay, so they were not kept. Probing a stalled sample showed the reference node moving 14.6 mV peak to peak in step
    with sq (0.9 mV without mismatch) against a 6.4 mV window on the capacitor, with the tail
    moving 8.3 mV. The squarer's chopped replica turns its load mismatch, about seven times
    amplified, into a square wave at the trim integrator, whose triangle ripple moves I_T by about
