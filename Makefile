@@ -7,7 +7,7 @@ IBIAS ?= 2u
 ICTRL ?= 2u
 TEMP ?=
 
-CASES := tune power linearity linearity_mc drift supply startup biasstart biasloop gmloop
+CASES := tune power linearity linearity_mc drift supply startup chatter biasstart biasloop gmloop
 CORNERS := tt ss ff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -76,6 +76,40 @@ def duty(t, sq, periods=4, after=0.0):
     return 100.0 * float(np.mean(high))
 
 
+def triangle_period(t, tri, after=0.0):
+    """Mean period of the triangle from its rising crossings of its centre after a time, in s."""
+    t, tri = _check(t, tri)
+    window = t >= after
+    if np.count_nonzero(window) < 16:
+        raise WaveformError(f"too few points after {after:g} s")
+    t, tri = t[window], tri[window]
+    if np.ptp(tri) <= 0:
+        raise WaveformError("triangle has no swing")
+    rise = crossings(t, tri, 0.5 * (np.max(tri) + np.min(tri)), rising=True)
+    if rise.size < 3:
+        raise WaveformError(f"need three rising centre crossings of the triangle, found {rise.size}")
+    return float((rise[-1] - rise[0]) / (rise.size - 1))
+
+
+def short_pulses(t, sq, tri, periods=30, share=0.02, after=0.0):
+    """Pulses of the square wave, high or low, shorter than a share of the triangle's period.
+
+    Counts the whole pieces between consecutive sq edges after a time, over at least the given
+    number of periods, and returns the count with the period.
+    """
+    t, sq, tri = _check(t, sq, tri)
+    period = triangle_period(t, tri, after)
+    if t[-1] - after < periods * period:
+        raise WaveformError(f"need {periods} periods after {after:g} s, the run holds {(t[-1] - after) / period:.3g}")
+    window = t >= after
+    t, sq = t[window], sq[window]
+    if np.max(sq) - np.min(sq) < 0.2:
+        raise WaveformError("square wave does not toggle")
+    level = 0.5 * (np.max(sq) + np.min(sq))
+    edges = np.sort(np.concatenate([crossings(t, sq, level, True), crossings(t, sq, level, False)]))
+    return int(np.count_nonzero(np.diff(edges) < share * period)), period
+
+
 def triangle_extremes(t, sq, tri, periods=4, after=0.0):
     """Mean peak and mean valley of the triangle over the last whole periods."""
     t, sq, tri = _check(t, sq, tri)

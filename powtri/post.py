@@ -215,6 +215,23 @@ def post_biasstart(run_dir):
         _print("start_us", (settle - start) * 1e6)
 
 
+def post_chatter(run_dir, settle_periods=4):
+    vectors = _waveform(os.path.join(run_dir, "chatter.dat"))
+    if "v(en)" not in vectors:
+        raise DataError("chatter.dat: missing v(en)")
+    t, en = vectors["time"], vectors["v(en)"]
+    enabled = np.nonzero(en > 0.5 * np.max(en))[0]
+    if enabled.size == 0 or np.max(en) < 0.5:
+        raise DataError("chatter.dat: en never rises")
+    tri = vectors["i(vmeas_tri)"]
+    period = measure.triangle_period(t, tri, t[enabled[0]])
+    after = t[enabled[0]] + settle_periods * period
+    count, period = measure.short_pulses(t, vectors["v(sq)"], tri, after=after)
+    print(f"# triangle period {period * 1e6:.4g} us ({1e-3 / period:.4g} kHz), counted from {after * 1e6:.4g} us"
+          f" over {(t[-1] - after) / period:.3g} periods")
+    _print("short_pulses", count)
+
+
 def post_linearity_mc(run_dir):
     post_linearity(run_dir, expected=5)
 
@@ -228,6 +245,7 @@ BENCHES = {
     "supply": post_supply,
     "startup": post_startup,
     "biasstart": post_biasstart,
+    "chatter": post_chatter,
 }
 
 

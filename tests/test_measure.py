@@ -178,6 +178,60 @@ def test_linearity_mc_fails_on_a_missing_point(tmp_path):
         post.post_linearity_mc(str(tmp_path))
 
 
+# square-wave chatter
+
+def chatter_run(glitches, periods=36, period=40e-6):
+    """Triangle and sq at 25 kHz with en at 1 us, and sq glitches given as (time, width, level)."""
+    t = np.arange(int(round((1e-6 + periods * period) / 50e-9)) + 1) * 50e-9
+    phase = np.mod((t - 1e-6) / period, 1.0)
+    sq = np.where((t > 1e-6) & (phase < 0.5), 1.8, 0.0)
+    tri = np.where(phase < 0.5, 1e-6 + 4e-6 * phase, 3e-6 - 4e-6 * (phase - 0.5))
+    for start, width, level in glitches:
+        sq[(t >= start) & (t < start + width)] = level
+    en = np.where(t >= 1e-6, 1.8, 0.0)
+    return t, sq, tri, en
+
+
+def write_chatter(path, t, sq, tri, en):
+    names = "time v(sq) v(en) i(vmeas_tri) i(vmeas_ctrl) i(vmeas_bias)"
+    rows = np.column_stack([t, sq, en, tri, np.full_like(t, 2e-6), np.full_like(t, 0.5e-6)])
+    np.savetxt(path / "chatter.dat", rows, header=names, comments="")
+
+
+def test_short_pulses_count_glitches_under_two_percent_of_the_period():
+    # counted: a 0.5 us low glitch in a high phase and a 0.5 us high glitch in a low phase (1.25%),
+    # and a top turn that falls, rises for 0.5 us and falls again (two pieces);
+    # not counted: a 1 us glitch (2.5%) and one before the start
+    t, sq, tri, _ = chatter_run([(411e-6, 0.5e-6, 0.0), (551e-6, 0.5e-6, 1.8), (421.2e-6, 0.5e-6, 1.8),
+                                 (651e-6, 1e-6, 0.0), (51e-6, 0.5e-6, 0.0)])
+    count, period = measure.short_pulses(t, sq, tri, after=161e-6)
+    assert period == pytest.approx(40e-6, rel=1e-3)
+    assert count == 4
+
+
+def test_short_pulses_none_on_a_clean_square_wave():
+    t, sq, tri, _ = chatter_run([])
+    assert measure.short_pulses(t, sq, tri, after=161e-6)[0] == 0
+
+
+def test_chatter_post_counts_from_four_periods_after_en(tmp_path, capsys):
+    write_chatter(tmp_path, *chatter_run([(131e-6, 0.2e-6, 0.0), (171e-6, 0.2e-6, 0.0), (411e-6, 0.3e-6, 0.0)]))
+    assert figures(capsys, post.post_chatter, str(tmp_path))["short_pulses"] == [2]
+
+
+def test_chatter_fails_on_a_short_run(tmp_path):
+    write_chatter(tmp_path, *chatter_run([], periods=30))
+    with pytest.raises(measure.WaveformError):
+        post.post_chatter(str(tmp_path))
+
+
+def test_chatter_fails_without_en(tmp_path):
+    t, sq, tri, en = chatter_run([])
+    write_chatter(tmp_path, t, sq, tri, np.zeros_like(en))
+    with pytest.raises(post.DataError):
+        post.post_chatter(str(tmp_path))
+
+
 # error budget terms
 
 def test_delay_term_grows_with_frequency():

@@ -100,7 +100,7 @@ The drawn blocks' own rows, each from `signoff run` on its configuration of kind
 
 | command | what it does |
 |---|---|
-| `make bench CASE=tune IBIAS=2u ICTRL=2u CORNER=ss TEMP=-20` | one testbench at one corner through `signoff sim`; tune prints frequency, duty, p-p and centre offset. `make bench` alone runs tune at tt. CASE is one of tune, power, linearity, linearity_mc, drift, supply, startup, biasstart, biasloop, gmloop; CORNER is tt, ss or ff. |
+| `make bench CASE=tune IBIAS=2u ICTRL=2u CORNER=ss TEMP=-20` | one testbench at one corner through `signoff sim`; tune prints frequency, duty, p-p and centre offset. `make bench` alone runs tune at tt. CASE is one of tune, power, linearity, linearity_mc, drift, supply, startup, chatter, biasstart, biasloop, gmloop; CORNER is tt, ss or ff. |
 | `make check` | the test command: pytest on the measurement package, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` |
 | `make blocks CORNER=ss` | every block bench of `benches/blocks/` through `signoff sim` at one corner, each printing its own figures |
 | `make budget CORNER=tt` | the error budget from the block benches: the delay, offset, lost-charge and trim terms of the frequency at five points from 25 to 200 kHz with the linearity they leave, and each block's share of the supply change from 1.62 V to 1.98 V, beside the last sign-off run's figures |
