@@ -456,3 +456,14 @@ Booster margin from wiring alone
    deliberate capacitor on hold is still needed, so that a reroute cannot take the margin away.
    The same bench found the second mirror's diode loop at 15 degrees at ss, I_Control 1 uA and
    the low window edge.
+
+Schmitt trigger switched twice at some turns at ff
+   At ff and the I_Bias for 25 kHz, sq sometimes fell, rose 1 ns to 7 ns later and fell again
+   10 ns to 15 ns after that (``chatter``, extracted: 28 short pulses in 38 periods at ff, none
+   at tt and ss). Two kicks outran the hysteresis. In the drawing the input's gate bias cg_gate
+   carried 0.47 fF to gate_dump and 1.1 fF to dump out of about 23 fF, so each fall of gate_dump
+   moved it by about 30 mV. And the decide switch was driven from up, which the integrator and
+   the squarer load, so the hysteresis came on only after up's edge had reached itri_s through
+   the loop. cg_gate's bias device now stands beside the input device, with its track between
+   the supply tracks, and the decide switch takes upb. ``chatter`` reads 0 at tt, ss and ff, and
+   the thresholds' centre 2.76% at 3 sigma (``schmitt_thresholds``, extracted, 3.23% before).

@@ -334,3 +334,22 @@ Status of findings 11 to 23 after the drawn core
   runs slowly or stops in 11 to 14 of 30 samples at tt, so ``linearity_mismatch``, ``duty`` and
   ``centre`` have no value. The ripple falls with a slower trim loop, which the start-up row
   cannot afford, so the next plan must average the chop without a ripple reaching I_T.
+
+Found in the whole-circuit benches
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - At ff on the slowest ramp the trigger switched twice at some turns.
+     - false sq edges, triangle intact
+     - The input's gate bias is drawn clear of gate_dump, and the decide switch is driven from
+       upb ahead of the loaded up.
+     - ``single_switching`` row
