@@ -73,7 +73,7 @@ xrnst2 ndeg6 vss vss sky130_fd_pr__res_high_po w=0.35 l=315
 xrnst3 ndeg7 vss vss sky130_fd_pr__res_high_po w=0.35 l=315
 xrnst4 ndeg8 vss vss sky130_fd_pr__res_high_po w=0.35 l=315
 xnscas steer nline steer_src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswdec decide upb steer vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xswdec decide gate_decide steer vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xswdump dump gate_dump steer vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * dump keeper
@@ -127,8 +127,13 @@ xsqn sq upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 xsqp sq upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * steering drive
-* The decide switch takes upb, ahead of up, whose integrator and squarer load makes it slow,
-* so the hysteresis holds the decision before up's edge reaches itri_s through the loop.
+* The decide switch takes its own copy of up. up carries the integrator's steering and the
+* squarer's chopper and moves slowly, and the hysteresis must hold before up's edge reaches
+* itri_s through the loop.
+xcopyn up_steer upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcopyp up_steer upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgdecn gate_decide up_steer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgdecp gate_decide up_steer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgdumpn gate_dump upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgdumpp gate_dump upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends

@@ -60,8 +60,8 @@ Blocks
      - a low-Vt pfet common-gate input biased by I_Control; I_Control/2 sunk from the decision
        node at all times and I_Control more steered between the decision node and a held dump
        node; a cascoded preamplifier with follower clamps on the decision node; a replica second
-       stage; up and the buffered sq, with the steering switches driven from the gate ahead of
-       up, which the integrator and the squarer load. Drawn.
+       stage; up and the buffered sq, with the decide switch driven from its own copy of up,
+       since up carries the integrator and the squarer. Drawn.
    * - ``powtri_output``
      - I_Control sink of eight vctrl units, four held at vctrl's V_DS and four biasing the
        level shifter, and a level-shifted pfet_01v8 diode mirrored 1:1 to the pin in a

@@ -351,5 +351,5 @@ Found in the whole-circuit benches
      - At ff on the slowest ramp the trigger switched twice at some turns.
      - false sq edges, triangle intact
      - The input's gate bias is drawn clear of gate_dump, and the decide switch is driven from
-       upb ahead of the loaded up.
+       its own copy of up, not the loaded up.
      - ``single_switching`` row

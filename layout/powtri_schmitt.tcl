@@ -416,6 +416,10 @@ set levels {
         pfet_01v8 0.42 0.5 {gate_dump upb vdd}
         nfet_01v8 1 0.5 {sq upb vss}
         pfet_01v8 2 0.5 {sq upb vdd}
+        nfet_01v8 0.42 0.5 {gate_decide up_steer vss}
+        pfet_01v8 0.42 0.5 {gate_decide up_steer vdd}
+        nfet_01v8 0.42 0.5 {up_steer upb vss}
+        pfet_01v8 0.42 0.5 {up_steer upb vdd}
         nfet_01v8 0.42 0.5 {up upb vss}
         pfet_01v8 0.84 0.5 {up upb vdd}
         pfet_01v8 0.42 0.5 {upb en vdd}
@@ -433,7 +437,7 @@ set levels {
         nfet_01v8 0.42 1 {vss enb yp}
         nfet_01v8_lvt 1 0.5 {yp nline pre_mid}
         nfet_01v8 0.84 0.5 {pre_mid decide vss}
-        nfet_01v8_lvt 0.5 0.5 {decide upb steer}
+        nfet_01v8_lvt 0.5 0.5 {decide gate_decide steer}
         nfet_01v8_lvt 0.5 0.5 {steer gate_dump dump}
         nfet_01v8_lvt 1 0.5 {fixed_src nline decide}
         pfet_01v8_lvt 2 0.35 {decide cg_gate itri_s}
@@ -449,7 +453,7 @@ set levels {
 set bridged {z nand_mid gain_mid yp pre_mid steer}
 set bare {nand_mid gain_mid pre_mid}
 set railed {decide y yn z}
-set quiet {yp - vss cg_gate vdd - upb nline vbp gate_dump enb up}
+set quiet {yp - vss cg_gate vdd - gate_decide nline upb vbp gate_dump enb up}
 set width 0
 foreach {name left right} $levels {
     set width [expr {max($width, [span psub $left])}]
