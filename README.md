@@ -49,43 +49,45 @@ and chopped by the square wave, at a difference current of I_Bias/24, so g_m fol
 
 ## Results
 
-The table is signoff's own `spec/table.md` of `signoff run signoff/powtri.toml` at commit
-1e503e1, in which the integrator, the Schmitt trigger and the output copy ran from their extracted
-layouts (capacitance only) and the bias block, the squarer and the capacitor on their schematics,
-at the tt, ss and ff corners of the limits, with 30 fixed-seed mismatch samples at tt for duty,
-centre offset and linearity. signoff labels a row "on the schematic" while any block is
-undrawn. The Schmitt trigger's comparator core was redrawn after that run (see the drawn core
-below), and no figure comes from the model, which is not built.
+The table is signoff's own `spec/table.md` of `signoff run signoff/powtri.toml` on the circuits
+and layouts of commit d833ec9, in which the integrator, the Schmitt trigger and the output copy ran
+from their extracted layouts (capacitance only) and the bias block, the squarer and the capacitor
+on their schematics, at the tt, ss and ff corners of the limits, with 30 fixed-seed mismatch
+samples at tt for duty, centre offset and linearity. signoff labels a row "on the schematic" while
+any block is undrawn. No figure comes from the model, which is not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency deviation from the best-fit line, I_Bias over 8:1 from the value for 25 kHz at each corner, I_Control 1 and 2 uA | at most 3 | 324.98 | % | ss | 4.9429 | 324.98 | missed |
+| Frequency deviation from the best-fit line, I_Bias over 8:1 from the value for 25 kHz at each corner, I_Control 1 and 2 uA | at most 3 | 309.19 | % | tt | 6.4951 | 309.19 | missed on the schematic |
 | Frequency deviation from the best-fit line at 3 sigma mismatch, five points over 8:1 at I_Control 2 uA, typical corner | at most 3 |  | % |  |  |  | not measured |
-| Frequency drift at 100 kHz, -20 C and 85 C against 27 C | at least -15, at most 15 | 4.9727 | % | ss | -4.3583 | 4.9727 | met |
+| Frequency drift at 100 kHz, -20 C and 85 C against 27 C | at least -15, at most 15 | 7.4902 | % | tt | -3.1345 | 7.4902 | met on the schematic |
 | Square-wave duty at 3 sigma mismatch, extracted core | at least 48.5, at most 51.5 |  | % |  |  |  | not measured |
 | Triangle centre offset in % of peak-to-peak at 3 sigma mismatch, before trim, extracted core | at least -3, at most 3 |  | % |  |  |  | not measured |
-| Frequency change from 1.62 V to 1.98 V | at most 2 | 8.2204 | % | tt | 3.6437 | 8.2204 | missed |
-| Supply power at 1.8 V, 100 kHz, I_Control 2 uA, bench currents included | at most 80 | 75.528 | uW | tt | 75.528 | 75.528 | met |
-| Periods from enable, or from a supply ramp under enable, to steady oscillation | at most 3 | 37.715 |  | ss | 1.3476 | 37.715 | missed |
+| Frequency change from 1.62 V to 1.98 V | at most 2 | 11.177 | % | ss | 2.3182 | 11.177 | missed on the schematic |
+| Supply power at 1.8 V, 100 kHz, I_Control 2 uA, bench currents included | at most 80 | 75.515 | uW | tt | 75.515 | 75.515 | met on the schematic |
+| Periods from enable, or from a supply ramp under enable, to steady oscillation | at most 3 | 21.421 |  | ss | 1.6025 | 21.421 | missed on the schematic |
 | Verilog-A model frequency against the transistors over the tuning range | at most 3 |  | % |  |  |  | not measured |
-| Frequency at I_Bias 2 uA, typical corner | at least 90, at most 110 | 98.29 | kHz | tt | 98.29 | 98.29 | met |
-| Frequency at I_Bias 2 uA, every corner, so that 25 and 200 kHz lie within I_Bias 0.4 to 5 uA | at least 80, at most 125 | 110.09 | kHz | ff | 95.189 | 110.09 | met |
-| Triangle peak-to-peak error against I_Control 2 uA, typical corner | at least -10, at most 10 | -0.43234 | % | tt | -0.43234 | -0.43234 | met |
-| Triangle peak-to-peak error against I_Control 2 uA, every corner | at least -15, at most 15 | -10.1 | % | ss | -10.1 | 7.6281 | met |
-| Reference current within 2% of final after a 100 us supply ramp or enable | at most 20 | 0.57894 | us | ss | 0 | 0.57894 | met |
-| Phase margin of the reference loop | at least 45 | 87.292 | deg | tt | 87.292 | 90.09 | met |
-| Phase margin of the transconductance trim loop, at the I_Bias for 25 and 200 kHz | at least 45 | 115.93 | deg | ss | 115.93 | 125.88 | met |
-| Frequency deviation from the best-fit line, stretch | at most 1 | 324.98 | % | ss | 4.9429 | 324.98 | missed (stretch) |
-| Frequency drift at 100 kHz, stretch | at least -8, at most 8 | 4.9727 | % | ss | -4.3583 | 4.9727 | met (stretch) |
+| Frequency at I_Bias 2 uA, typical corner | at least 90, at most 110 | 98.549 | kHz | tt | 98.549 | 98.549 | met on the schematic |
+| Frequency at I_Bias 2 uA, every corner, so that 25 and 200 kHz lie within I_Bias 0.4 to 5 uA | at least 80, at most 125 | 116.23 | kHz | ff | 96.138 | 116.23 | met on the schematic |
+| Triangle peak-to-peak error against I_Control 2 uA, typical corner | at least -10, at most 10 | 1.0776 | % | tt | 1.0776 | 1.0776 | met on the schematic |
+| Triangle peak-to-peak error against I_Control 2 uA, every corner | at least -15, at most 15 | 6.9002 | % | ff | -5.6171 | 6.9002 | met on the schematic |
+| Reference current within 2% of final after a 100 us supply ramp or enable | at most 20 | 0.63481 | us | ss | 0 | 0.63481 | met on the schematic |
+| Phase margin of the reference loop | at least 45 | 87.292 | deg | tt | 87.292 | 90.09 | met on the schematic |
+| Phase margin of the transconductance trim loop, at the I_Bias for 25 and 200 kHz | at least 45 | 115.94 | deg | ss | 115.94 | 125.94 | met on the schematic |
+| Frequency deviation from the best-fit line, stretch | at most 1 | 309.19 | % | tt | 6.4951 | 309.19 | missed on the schematic (stretch) |
+| Frequency drift at 100 kHz, stretch | at least -8, at most 8 | 7.4902 | % | tt | -3.1345 | 7.4902 | met on the schematic (stretch) |
+| Square-wave pulses shorter than 2% of the period, over 30 periods at the I_Bias for 25 kHz | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The loop now oscillates at every corner. Frequency, amplitude, drift (the stretch too), power,
-the trim loop's margin and the reference rows are met at tt, ss and ff. Linearity at I_Control
-2 uA reads 7.26%, 4.94% and 8.25% at tt, ss and ff, and at I_Control 1 uA the extracted
-integrator's catches fire every half period above I_Bias 2.9 uA, so the loop runs near 700 kHz
-there. Under mismatch the loop runs slowly or stops in 11 to 14 of 30 samples, which leaves
-duty, centre and the mismatch linearity without a value; a probed sample traced that to the
-ripple of the squarer's chopped trim. Supply and start-up miss. `signoff/pending` says why for
-each row, and `make check` prints it.
+The loop oscillates at every corner. Frequency, amplitude, drift (the stretch too), power, the
+trim loop's margin, the reference rows and the single switching of the Schmitt trigger are met
+at tt, ss and ff. Linearity at I_Control 2 uA reads 6.50%, 7.31% and 10.3% at tt, ss and ff, and
+at I_Control 1 uA the extracted integrator's catches fire every half period from I_Bias 2.4 to
+4 uA up, depending on the corner, so the loop runs near 700 kHz there. Single periods wander by
+several % at ff and at ss near 200 kHz, which moves the four-period readings of linearity and
+supply. Under mismatch the loop runs slowly or stops in 8 of 30 tune samples and 20 of 30
+linearity samples, which leaves duty, centre and the mismatch linearity without a value; a
+probed sample traced that to the ripple of the squarer's chopped trim. Supply and start-up
+miss. `signoff/pending` says why for each row, and `make check` prints it.
 
 The drawn blocks' own rows, each from `signoff run` on its configuration of kind analog, with
 30 mismatch samples at tt on the extracted layout:
@@ -93,7 +95,7 @@ The drawn blocks' own rows, each from `signoff run` on its configuration of kind
 | block | row | limit | figure |
 |---|---|---|---|
 | powtri_integrator | charge source against sink, sigma | at most 2% | 1.0% (met at commit 1e503e1 with the capacitor on the node; the bench now holds the node at balance) |
-| powtri_schmitt | thresholds' centre, 3 sigma | within 1.5% | 3.23% with the redrawn comparator core (2.95% before) |
+| powtri_schmitt | thresholds' centre, 3 sigma | within 1.5% | 2.58% |
 | powtri_output | DC copy, 3 sigma | within 1.5% | 2.44% |
 
 ## Using it
@@ -132,7 +134,7 @@ capacitance. The bias block, the squarer and the capacitor are not drawn.
 | block | area | picture |
 |---|---|---|
 | powtri_integrator | 19813 um² | ![integrator](doc/layout_powtri_integrator.png) |
-| powtri_schmitt | 19864 um² | ![Schmitt trigger](doc/layout_powtri_schmitt.png) |
+| powtri_schmitt | 21415 um² | ![Schmitt trigger](doc/layout_powtri_schmitt.png) |
 | powtri_output | 9601 um² | ![output copy](doc/layout_powtri_output.png) |
 
 The pictures are written by `make layout-png` (`powtri/layout_png.py`, which needs KLayout's
