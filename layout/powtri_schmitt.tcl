@@ -449,7 +449,10 @@ set levels {
 # The decision node, y and z run on rails under the core row, away from
 # every track. The clamp gates take the lowest tracks of the channel, so
 # that their stubs stay short, and the supplies screen them from the logic.
-# The cascode sources are joined on met1 and have no track at all.
+# The cascode sources are joined on met1 and have no track at all. The
+# input's gate bias cg_gate keeps its bias device in the core row and its
+# track between the supplies, because a kick on it goes straight into the
+# decision node.
 set bridged {z nand_mid gain_mid yp pre_mid steer}
 set bare {nand_mid gain_mid pre_mid}
 set railed {decide y yn z}
