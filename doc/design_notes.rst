@@ -466,7 +466,7 @@ Schmitt trigger switched twice at some turns at ff
    the squarer load, so the hysteresis came on only after up's edge had reached itri_s through
    the loop. cg_gate's bias device now stands beside the input device, with its track between
    the supply tracks, and the decide switch takes its own copy of up. Driving it from upb also
-   ended the chatter, but slowed the rising decision at ff (``schmitt_delay``) and moved
-   linearity at ss and I_Control 2 uA from 6.79% to 7.83%.
+   ended the chatter, but slowed the rising decision at ff (``schmitt_delay``, extracted) and
+   moved linearity at ss and I_Control 2 uA from 6.79% to 7.83% (``linearity``, extracted).
    ``chatter`` reads 0 at tt, ss and ff, and the thresholds' centre 2.58% at 3 sigma
    (``schmitt_thresholds``, extracted, 3.23% before).
