@@ -3,11 +3,11 @@ Design notes
 
 Each entry is a failure met while designing, with its cause and the fix. They are kept so that
 the next change does not meet them again. The figures come from the block benches in
-``benches/blocks`` or from transients of the whole schematic at the named corner and I_Bias,
-which ``make bench CASE=tune IBIAS=4u CORNER=tt`` and its siblings reproduce; none comes from an
-extracted layout or a model. The first sections cover the first cut, whose single-ended
-transconductor was replaced by a pair in the second version. The second version's notes follow
-them.
+``benches/blocks`` or from transients of the whole circuit, on the schematic or with drawn
+blocks extracted, at the named corner and I_Bias, which
+``make bench CASE=tune IBIAS=4u CORNER=tt`` and its siblings reproduce. None comes from a model.
+The first sections cover the first cut, whose single-ended transconductor was replaced by a pair
+in the second version. The second version's notes follow them.
 
 Kit and tools
 -------------
@@ -354,13 +354,21 @@ Stall under mismatch is the trim ripple
    which was taken for gain-stage offsets reaching the catch window. Larger and degenerated
    gain-stage mirrors (nfet_01v8 W = 2 um L = 2 um, low-Vt pfets with 0.1 V of degeneration)
    left 11 of 30 samples stalled against 14 (tune over 30 samples at tt, schematic) and doubled
-   the gain stage's delay, so they were not kept. Probing a stalled sample showed the reference node moving 14.6 mV peak to peak in step
-   with sq (0.9 mV without mismatch) against a 6.4 mV window on the capacitor, with the tail
-   moving 8.3 mV. The squarer's chopped replica turns its load mismatch, about seven times
-   amplified, into a square wave at the trim integrator, whose triangle ripple moves I_T by about
-   ±10% in each half period. Both catches then engage. A slower trim loop would cut the ripple but
-   lengthen the start-up, which already misses, so the fix needs a change of the trim loop that
-   is still to be reviewed.
+   the gain stage's delay, so they were not kept. Probing a stalled sample showed the reference
+   node moving 14.6 mV peak to peak in step with sq (0.9 mV without mismatch) against a 6.4 mV
+   window on the capacitor, with the tail moving 8.3 mV. The squarer's chopped replica turns its
+   load mismatch, about seven times amplified, into a square wave at the trim integrator, whose
+   triangle ripple moves I_T by about ±10% in each half period. Both catches then engage. With
+   the three drawn blocks extracted (tune over 30 samples at tt, with internal nodes saved), 8
+   samples stall and the five fastest run at 412 to 652 kHz. In sample 11 the trim integrator's
+   output moves about 18 mV in each half period against 1 mV without mismatch, and ref follows
+   by about 7 mV. In the five fast samples ref moves 6.6 to 8.1 mV in each half period in step
+   with sq while the capacitor moves 1.0 to 1.6 mV, so the loop switches on ref's ramp, not the
+   capacitor's. Their catch gates move less than in the samples that stall: the high catch's to
+   at most 0.41 V and the low catch's to at least 1.31 V, against 0.46 V to 0.57 V and 0.87 V to
+   1.05 V in the seven stalled samples whose catches engage. A slower trim loop would cut the
+   ripple but lengthen the start-up, which already misses, so the fix needs a change of the trim
+   loop that is still to be reviewed.
 
 Second version: output copy
 ---------------------------

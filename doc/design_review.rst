@@ -177,9 +177,9 @@ integrator, Schmitt trigger and output copy were drawn. Each figure is from ``si
   100 and 200 kHz at every corner.
 - Second review 5: the three blocks are drawn, with zero DRC errors and an LVS match in their
   configurations of kind analog, and the whole-circuit benches run them extracted. Duty and
-  centre still have no value, because the loop runs slowly or stops in 11 to 14 of 30 mismatch
-  samples at tt. A probed sample traced that to the trim ripple of finding 23, whose fix is not
-  reviewed yet.
+  centre fail: under mismatch the loop leaves its nominal frequency in most samples at tt, some
+  stalling and some running several times fast, from the trim ripple of finding 23, whose fix is
+  not reviewed yet.
 
 Review of the first cut
 -----------------------
@@ -330,10 +330,11 @@ Status of findings 11 to 23 after the drawn core
 - 22 is not met: the extracted Schmitt trigger is slower than the schematic's, and at
   I_Control 1 uA it switches many times a period at high I_Bias.
 - 23 is not met: the chop averages the replica's error over a period, but its ripple moves I_T
-  by about 10% within each half period in a sample with a large replica error, and the loop
-  runs slowly or stops in 11 to 14 of 30 samples at tt, so ``linearity_mismatch``, ``duty`` and
-  ``centre`` have no value. The ripple falls with a slower trim loop, which the start-up row
-  cannot afford, so the next plan must average the chop without a ripple reaching I_T.
+  by about 10% within each half period in a sample with a large replica error. Under mismatch
+  at tt the loop then stalls or runs several times fast in most samples, so
+  ``linearity_mismatch``, ``duty`` and ``centre`` fail (figures in ``signoff/pending``). The
+  ripple falls with a slower trim loop, which the start-up row cannot afford, so the next plan
+  must average the chop without a ripple reaching I_T.
 
 Found in the whole-circuit benches
 ----------------------------------

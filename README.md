@@ -42,7 +42,7 @@ and chopped by the square wave, at a difference current of I_Bias/24, so g_m fol
 | vdd | supply | 1.62 to 1.98 V | one domain |
 | vss | ground | 0 V | |
 | en | input | CMOS 1.8 V | high runs the generator; low stops it, itri goes to zero and sq low |
-| ibias | current into the pin | 0.35 to 5.5 uA | 2 uA for about 100 kHz at the typical corner; 25 and 200 kHz lie inside the range at every corner |
+| ibias | current into the pin | 0.35 to 5.5 uA | 2 uA for about 100 kHz at the typical corner; 25 and 200 kHz lie inside the range at every corner; the pin sits two gate-source drops above vss (a low-Vt nfet diode on long nfets), highest at ss, low supply and the top of the range, so the source that feeds it must keep its current with that little headroom below vdd |
 | ictrl | current into the pin | 1 to 2 uA | sets the amplitude |
 | itri | current out of the pin | I_Control ± I_Control/2 | into the PLL's diode-connected NMOS, 0.3 V to vdd - 0.55 V |
 | sq | output | CMOS 1.8 V | up to 50 fF |
@@ -78,16 +78,23 @@ any block is undrawn. No figure comes from the model, which is not built.
 | Frequency drift at 100 kHz, stretch | at least -8, at most 8 | 7.4902 | % | tt | -3.1345 | 7.4902 | met on the schematic (stretch) |
 | Square-wave pulses shorter than 2% of the period, over 30 periods at the I_Bias for 25 kHz | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
+The three rows at 3 sigma mismatch, shown as not measured, fail: signoff gives no figure because
+some samples stall, and the samples that run lie far outside the limits (see below).
+
 The loop oscillates at every corner. Frequency, amplitude, drift (the stretch too), power, the
 trim loop's margin, the reference rows and the single switching of the Schmitt trigger are met
 at tt, ss and ff. Linearity at I_Control 2 uA reads 6.50%, 7.31% and 10.3% at tt, ss and ff, and
 at I_Control 1 uA the extracted integrator's catches fire every half period from I_Bias 2.4 to
 4 uA up, depending on the corner, so the loop runs near 700 kHz there. Single periods wander by
 several % at ff and at ss near 200 kHz, which moves the four-period readings of linearity and
-supply. Under mismatch the loop runs slowly or stops in 8 of 30 tune samples and 20 of 30
-linearity samples, which leaves duty, centre and the mismatch linearity without a value; a
-probed sample traced that to the ripple of the squarer's chopped trim. Supply and start-up
-miss. `signoff/pending` says why for each row, and `make check` prints it.
+supply. Under mismatch the loop leaves its nominal frequency in most samples: some stall and
+some run several times fast, because the ripple of the squarer's chopped trim moves the
+reference node in step with sq by more than the hysteresis window. Duty, centre and the mismatch
+linearity therefore fail, and the duty and centre of the samples that run lie far outside their
+limits: in this run 8 of 30 tune samples stall, and the other 22 read 48 to 652 kHz, duty 49.5%
+to 83.0% and centre -1.8% to 27.7%; 20 of 30 linearity samples stall at one or more of their
+five points, and the other 10 read 19.3% to 494%. Supply and start-up miss. `signoff/pending`
+says why for each row, and `make check` prints it.
 
 The drawn blocks' own rows, each from `signoff run` on its configuration of kind analog, with
 30 mismatch samples at tt on the extracted layout:
